@@ -2,9 +2,9 @@ COSIM := build/cosim/seg_ctrl_cosim.so
 RTL := rtl/seg_ctrl.sv rtl/seg_ctrl_cosim.v
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim tables test run-tt check clean
+.PHONY: all cosim layout tables test run-tt tolerance check clean
 
-all: cosim
+all: cosim layout
 
 cosim: $(COSIM)
 
@@ -13,6 +13,9 @@ $(COSIM): $(RTL)
 	rm -rf build/cosim && mkdir -p build/cosim
 	cd build/cosim && ngspice vlnggen -- --top-module seg_ctrl_cosim -Wno-fatal $(abspath rtl/seg_ctrl_cosim.v) $(abspath rtl/seg_ctrl.sv)
 	test -f $(COSIM)
+
+layout:
+	python3 layout/core.py
 
 tables:
 	python3 tools/gmid_tables.py
@@ -23,9 +26,18 @@ test: all
 run-tt: all
 	signoff sim signoff/draseg.toml eff_2mw --corner tt --out build/run-tt
 
+# solver options of the whole-circuit decks against a run at reltol 1e-4, outside CI
+tolerance: all
+	python3 tools/tolerance.py -j 5
+
 # signoff exits 0 on PASS and OPEN, non-zero on FAIL and ERROR
 check: test
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build
+
+# the short benches at the crossings, run once outside CI
+.PHONY: crossings
+crossings:
+	signoff run crossings/draseg_crossings.toml -j 2 --out build/crossings

@@ -2,6 +2,9 @@ pwm comparator edge and delay against a moving carrier
 
 .csparam vddc={vdd}
 
+.include $ROOT/cells/bias_gen.spice
+.include $ROOT/cells/nonoverlap.spice
+
 * supply
 vsup raw 0 {vdd}
 rsup raw avdd 0.1

@@ -1,9 +1,5 @@
-* whole-circuit test harness; the deck sets amp, offset, mode1_v and mode0_v
-
-* the switch-node edges set the run time: klu, device bypass and looser charge and
-* voltage tolerances cut it by about four; eff_20mw at tt read 90.18 % with them
-* and 90.02 % at the default tolerances with a 20 ns step limit
-.option klu bypass=1 reltol=2e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-13
+* whole-circuit test harness; the deck sets amp, offset, mode1_v, mode0_v and mode1_at
+.include $ROOT/benches/solver.spice
 .include $ROOT/benches/supplies.spice
 
 * audio input at mid-rail through 1 kohm
@@ -21,7 +17,9 @@ vrst rst_s 0 pwl(0 0 2u 0 2.002u {vcore})
 rrst rst_s rst_n 50
 
 * mode and trim pins
-vmode1 mode1_s 0 {mode1_v*vcore}
+* mode1 can rise at mode1_at inside the run, so that one transient holds two forced modes;
+* d_cosim keeps its state across reset, so a deck that holds it is never rerun
+vmode1 mode1_s 0 pwl(0 {mode1_v*vcore} {mode1_at} {mode1_v*vcore} {mode1_at+2n} {vcore})
 rmode1 mode1_s mode1 50
 vmode0 mode0_s 0 {mode0_v*vcore}
 rmode0 mode0_s mode0 50
@@ -35,9 +33,18 @@ rtrim0 trim0_s trim0 50
 .include $ROOT/cells/integrator.spice
 .include $ROOT/cells/segment.spice
 .include $ROOT/cells/draseg.spice
-xdut pvdd 0 avdd 0 vcore in carrier sw vcm clk rst_n mode1 mode0 trim2 trim1 trim0 seg2 seg1 seg0 draseg
+xdut pvdd pvss avdd avss vcore in carrier sw vcm clk rst_n mode1 mode0 trim2 trim1 trim0 seg2 seg1 seg0 draseg
 
 .include $ROOT/benches/board.spice
 
 * blocking capacitor starts at mid-rail
 .ic v(filt)={vdd/2} v(spk)=0
+
+* gate thresholds of the power devices for the dead-time measure, biased as segment_block
+* biases them; they sit on copies of the chip's power rails so that they draw nothing from them
+eref_p ref_p 0 pvdd 0 1
+eref_n ref_n 0 pvss 0 1
+itn ref_p vtn 15u
+xrefn vtn vtn ref_n ref_n sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+itp vtp ref_n 2u
+xrefp vtp vtp ref_p ref_p sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58

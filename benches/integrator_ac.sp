@@ -15,18 +15,12 @@ vref vcm_src 0 {vdd/2}
 rvcm vcm_src vcm 1k
 rin vcm_src in 1k
 
-* amplifier with the passives of cells/integrator.spice
+* amplifier and the integrator's own passives
 * The loop is opened between the amplifier output (amp) and its load (vint), so the
-* amplifier is placed here as a leaf with a copy of the integrator's resistors and capacitor.
+* amplifier and the passives are placed here as two subcircuits in place of the integrator.
+.include $ROOT/cells/integrator.spice
 xamp avdd 0 vcm sum amp ib_amp int_amp
-xr1 in sum 0 sky130_fd_pr__res_high_po w=0.69 l=846.4
-xr2 sw sum 0 sky130_fd_pr__res_high_po w=0.69 l=846.4
-xc1 sum vint sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
-cw1 sum 0 30f
-cw2 vint 0 150f
-cw3 in 0 20f
-cw4 sw 0 20f
-cw5 vcm 0 10f
+xpassives 0 in sw sum vint vcm integrator_passives
 
 * loop probe: series voltage and shunt current injection at the amplifier output
 vinj vint amp dc 0 ac 1

@@ -1,5 +1,5 @@
 loop_polarity: input held 100 mV above mid-rail, one segment
-.param amp=0 offset=0.1 mode1_v=0 mode0_v=1
+.param amp=0 offset=0.1 mode1_v=0 mode0_v=1 mode1_at=1
 .include $ROOT/benches/harness.spice
 .tran 5n 60u 0 50n
 .control

@@ -1,21 +1,15 @@
-loss_0p2mw: stage loss at 0.2 mW, one segment forced, then three
-.param amp=0.118 offset=0 mode1_v=0 mode0_v=1
+loss_0p2mw: stage loss at 0.2 mW, one segment forced, then three in the same transient
+.param amp=0.118 offset=0 mode1_v=0 mode0_v=1 mode1_at=230u
 .include $ROOT/benches/harness.spice
-.tran 5n 230u 0 50n
+.tran 5n 460u 0 50n
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save sw spk filt i(vsense) i(vpvdd) pvdd_s
+save sw spk filt i(vsense) i(vpvdd) pvdd_s seg2 seg1 seg0
 run
 let i_l = i(vsense)
 let p_pvdd = -v(pvdd_s)*i(vpvdd)
-wrdata one.dat sw spk filt i_l p_pvdd
-alterparam mode1_v=1
-reset
-run
-let i_l = i(vsense)
-let p_pvdd = -v(pvdd_s)*i(vpvdd)
-wrdata three.dat sw spk filt i_l p_pvdd
+wrdata wave.dat sw spk filt i_l p_pvdd seg2 seg1 seg0
 .endc
 .end

@@ -99,9 +99,69 @@ def supply_power(table):
     return table["p_pvdd"] + table["p_avdd"] + table["p_vcore"]
 
 
-def segments(table, vcore):
-    last = [table[name][-1] for name in ("seg2", "seg1", "seg0")]
-    return sum(1 for level in last if level > vcore / 2)
+SEGMENT_COLUMNS = ["seg2", "seg1", "seg0"]
+
+
+def segment_count(table, vcore):
+    return sum((table[name] > vcore / 2).astype(int) for name in SEGMENT_COLUMNS)
+
+
+def segment_figures(table, vcore, start, stop, prefix="segments"):
+    """Lowest and highest count inside the window, and the last time the count changed in the run."""
+    t = table["time"]
+    count = segment_count(table, vcore)
+    inside = (t >= start) & (t <= stop)
+    if not np.any(inside):
+        raise MeasureError(f"no sample between {start:g} and {stop:g} s")
+    changes = np.nonzero(np.diff(count))[0]
+    last_change = t[changes[-1] + 1] if len(changes) else t[0]
+    return {
+        f"{prefix}_min": int(count[inside].min()),
+        f"{prefix}_max": int(count[inside].max()),
+        f"{prefix}_last_change_us": 1e6 * float(last_change),
+    }
+
+
+def crossings(t, y, direction):
+    """Interpolated times where y crosses zero upwards (direction 1) or downwards (-1)."""
+    above = y > 0
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = index[(y[index + 1] > y[index]) == (direction > 0)]
+    fraction = -y[index] / (y[index + 1] - y[index])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def dead_times(t, drive_p, drive_n, start, stop, pairing=100e-9):
+    """Gaps between one power device leaving conduction and the other entering it.
+
+    drive_p and drive_n are the gate overdrives of the high and low side (positive while on).
+    A negative gap is an overlap."""
+    gaps = []
+    for leaving, entering in ((drive_p, drive_n), (drive_n, drive_p)):
+        off = crossings(t, leaving, -1)
+        on = crossings(t, entering, 1)
+        for moment in off[(off >= start) & (off <= stop)]:
+            if len(on) == 0:
+                break
+            nearest = on[np.argmin(np.abs(on - moment))]
+            if abs(nearest - moment) < pairing:
+                gaps.append(nearest - moment)
+    return np.array(gaps)
+
+
+def least_dead_time_ns(table, start, stop):
+    """Least gap across every switching segment and both edges."""
+    least = []
+    for segment in (1, 2, 3):
+        gaps = dead_times(table["time"], table[f"ovp{segment}"], table[f"ovn{segment}"], start, stop)
+        if len(gaps):
+            least.append(gaps.min())
+    if not least:
+        raise MeasureError("no segment switched inside the window")
+    return 1e9 * min(least)
+
+
+DEAD_TIME_COLUMNS = [f"{side}{segment}" for segment in (1, 2, 3) for side in ("ovp", "ovn")]
 
 
 EFFICIENCY_COLUMNS = ["time", "sw", "spk", "filt", "in", "i_l", "p_pvdd", "p_avdd", "p_vcore"]
@@ -145,40 +205,50 @@ def main(argv=None):
     parser.add_argument("figure", choices=["efficiency", "stage_loss", "quiescent"])
     parser.add_argument("--start", type=float, required=True)
     parser.add_argument("--stop", type=float, required=True)
+    parser.add_argument("--three-start", type=float, help="stage_loss: window of the three-segment half")
+    parser.add_argument("--three-stop", type=float)
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
-    parser.add_argument("--segments", action="store_true", help="also print the settled segment count")
+    parser.add_argument("--segments", action="store_true", help="also print the segment count in the window")
+    parser.add_argument("--dead-time", action="store_true", help="also print the least dead time at the power gates")
     args = parser.parse_args(argv)
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    vcore = float(os.environ["SIGNOFF_VCORE"])
     try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        vcore = float(os.environ["SIGNOFF_VCORE"])
+        path = os.path.join(args.dir, "wave.dat")
         if args.figure == "efficiency":
-            needed = EFFICIENCY_COLUMNS + (["seg2", "seg1", "seg0"] if args.segments else [])
-            table = read_table(os.path.join(args.dir, "wave.dat"), needed)
+            needed = EFFICIENCY_COLUMNS + (SEGMENT_COLUMNS if args.segments else []) + (DEAD_TIME_COLUMNS if args.dead_time else [])
+            table = read_table(path, needed)
             figures = efficiency_figures(table, args.start, args.stop, vdd)
             if args.segments:
-                figures["segments"] = segments(table, vcore)
+                figures.update(segment_figures(table, vcore, args.start, args.stop))
+            if args.dead_time:
+                figures["dead_time_ns_min"] = least_dead_time_ns(table, args.start, args.stop)
         elif args.figure == "stage_loss":
-            needed = ["time", "sw", "spk", "filt", "i_l", "p_pvdd"]
-            one = read_table(os.path.join(args.dir, "one.dat"), needed)
-            three = read_table(os.path.join(args.dir, "three.dat"), needed)
-            loss_one = stage_loss(one, args.start, args.stop)
-            loss_three = stage_loss(three, args.start, args.stop)
+            if args.three_start is None or args.three_stop is None:
+                raise MeasureError("stage_loss needs --three-start and --three-stop")
+            table = read_table(path, ["time", "sw", "spk", "i_l", "p_pvdd"] + SEGMENT_COLUMNS)
+            t = table["time"]
+            loss_one = stage_loss(table, args.start, args.stop)
+            loss_three = stage_loss(table, args.three_start, args.three_stop)
             if loss_one <= 0 or loss_three <= 0:
                 raise MeasureError(f"stage losses {loss_one:g} and {loss_three:g} W are not positive")
             figures = {
                 "loss_ratio_pct": 100 * loss_one / loss_three,
                 "stage_loss_one_uw": 1e6 * loss_one,
                 "stage_loss_three_uw": 1e6 * loss_three,
-                "load_power_mw": 1e3 * mean(one["time"], one["spk"] ** 2 / SPEAKER_OHM, args.start, args.stop),
-                "load_power_three_mw": 1e3 * mean(three["time"], three["spk"] ** 2 / SPEAKER_OHM, args.start, args.stop),
+                "load_power_mw": 1e3 * mean(t, table["spk"] ** 2 / SPEAKER_OHM, args.start, args.stop),
+                "load_power_three_mw": 1e3 * mean(t, table["spk"] ** 2 / SPEAKER_OHM, args.three_start, args.three_stop),
             }
+            figures.update(segment_figures(table, vcore, args.start, args.stop, "segments_one"))
+            figures.update(segment_figures(table, vcore, args.three_start, args.three_stop, "segments_three"))
         else:
-            table = read_table(os.path.join(args.dir, "wave.dat"), ["time", "p_pvdd", "p_avdd", "p_vcore", "seg2", "seg1", "seg0"])
+            table = read_table(path, ["time", "p_pvdd", "p_avdd", "p_vcore"] + SEGMENT_COLUMNS)
             t = table["time"]
             current = (mean(t, table["p_pvdd"] + table["p_avdd"], args.start, args.stop) / vdd
                        + mean(t, table["p_vcore"], args.start, args.stop) / vcore)
-            figures = {"supply_current_ma": 1e3 * current, "segments": segments(table, vcore)}
-    except MeasureError as error:
+            figures = {"supply_current_ma": 1e3 * current}
+            figures.update(segment_figures(table, vcore, args.start, args.stop))
+    except (MeasureError, KeyError, ValueError) as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1
     print_figures(figures)

@@ -1,5 +1,5 @@
 quiescent: no input, controller in automatic mode
-.param amp=0 offset=0 mode1_v=0 mode0_v=0
+.param amp=0 offset=0 mode1_v=0 mode0_v=0 mode1_at=1
 .include $ROOT/benches/harness.spice
 .tran 5n 60u 0 50n
 .control

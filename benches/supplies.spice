@@ -1,10 +1,18 @@
-* rails, each through 0.1 ohm with 1 uF
+* rails, each through 0.1 ohm with 1 uF on the board, then a package pin
 vpvdd pvdd_s 0 {vdd}
-rpvdd pvdd_s pvdd 0.1
-cpvdd pvdd 0 1u
+rpvdd pvdd_s pvdd_b 0.1
+cpvdd pvdd_b 0 1u
+xpin_pvdd pvdd_b pvdd pin
 vavdd avdd_s 0 {vdd}
-ravdd avdd_s avdd 0.1
-cavdd avdd 0 1u
+ravdd avdd_s avdd_b 0.1
+cavdd avdd_b 0 1u
+xpin_avdd avdd_b avdd pin
 vvcore vcore_s 0 {vcore}
-rvcore vcore_s vcore 0.1
-cvcore vcore 0 1u
+rvcore vcore_s vcore_b 0.1
+cvcore vcore_b 0 1u
+xpin_vcore vcore_b vcore pin
+
+* returns, each through a pin of its own to the board ground
+xpin_pvss 0 pvss pin
+xpin_avss 0 avss pin
+.include $ROOT/benches/pin.spice

@@ -1,6 +1,11 @@
 .subckt integrator avdd avss in sw vcm vint ibias
 
 xamp avdd avss vcm sum vint ibias int_amp
+xpassives avss in sw sum vint vcm integrator_passives
+
+.ends integrator
+
+.subckt integrator_passives avss in sw sum vint vcm
 
 * input and feedback resistors, 400 kohm each
 xr1 in sum avss sky130_fd_pr__res_high_po w=0.69 l=846.4 $ 400 kohm input resistance, 472 ohm/um plus heads
@@ -15,4 +20,4 @@ cw2 vint avss 150f
 cw3 in avss 20f
 cw4 sw avss 20f
 cw5 vcm avss 10f
-.ends integrator
+.ends integrator_passives

@@ -26,13 +26,4 @@ xi1p ob oa avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=0.5 ad=0.73 as=0.73 pd
 xi2n out ob avss avss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fanout 3 from the first inverter
 xi2p out ob avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=7.5 l=0.5 ad=2.18 as=2.18 pd=15.58 ps=15.58 $ 2.5x n
 
-* wire load
-cw1 tail avss 5f
-cw2 da avss 5f
-cw3 db avss 5f
-cw4 dc avss 5f
-cw5 oa avss 5f
-cw6 ob avss 5f
-cw7 out avss 10f
-cw8 ibias avss 10f
 .ends pwm_comparator

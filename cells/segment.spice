@@ -2,9 +2,14 @@
 
 xdriver pvdd pvss hi lo en gp gn seg_driver
 xswitch pvdd pvss gp gn sw power_switch
+xroutes pvss gp gn gate_routes
 
-* gate routes across the switch array
+.ends segment
+
+.subckt gate_routes pvss gp gn
+
+* across the switch array
 cgp gp pvss 150f
 cgn gn pvss 80f
 
-.ends segment
+.ends gate_routes

@@ -152,3 +152,82 @@ Second reading
      - The code is chosen once for each process and mismatch sample, at 3.3 V and 27 C, and held while
        the same sample is evaluated at its supply and temperature corners.
      - The model's trim search, not built yet (listed).
+
+Review of the first cut
+-----------------------
+
+The first cut was read against the specification and the plan, its CI was run again on a clean clone,
+and the tightest binding row was run again at default and tight solver tolerances. Each finding was shown
+with a failing case. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - F1
+     - high
+     - ``loss_0p2mw`` ran its three-segment half after ``alterparam`` and ``reset``. d_cosim keeps its
+       state across ``reset``, so the enables read 110 and the binding ratio was one segment over two.
+     - One transient of 460 us. mode1 rises at 230 us, so the first window (30 to 230 us) has one
+       segment and the second (260 to 460 us) three. No deck that holds d_cosim is rerun.
+     - ``loss_0p2mw`` prints the lowest and highest count in each window; rows
+       ``segments_loss_one`` and ``segments_loss_three``; ``tests/test_measure.py`` reads the windows
+       in both orders.
+   * - F2
+     - high
+     - Every bench tied pvss and avss to the ideal ground with the 1 uF at the pin, so the bounce of
+       the package pins was in no figure.
+     - Every supply and return of the whole-circuit harness and of the block benches reaches the chip
+       through a pin of 1.5 nH and 0.1 ohm (``benches/pin.spice``). The chip carries ten damped MIM
+       decoupling banks across pvdd-pvss and two across avdd-avss (``cells/decap.spice``).
+     - ``eff_20mw`` and ``eff_2mw`` print ``rail_bounce_mv``; ``segment_block`` runs on pins.
+   * - F3
+     - medium
+     - A peak detector that never charges still passed ``peak_step``.
+     - Rows on the tracking error, the droop and ``above_at_u1`` at every corner.
+     - Rows ``peak_track``, ``peak_droop`` and ``peak_above_u1``.
+   * - F4
+     - medium
+     - The segment count was read at the last sample only, so a late step or a hunt inside the
+       efficiency window went unseen.
+     - The lowest and highest count inside the window and the time of the last change are printed.
+     - Rows ``segments_2mw_low``, ``segments_2mw_high``, ``segments_quiet_low`` and
+       ``segments_quiet_high``; ``tests/test_measure.py`` holds a count that changes inside the window.
+   * - F5
+     - medium
+     - The dead time sat 0.23 ns above its floor and 0.29 ns under its ceiling on the schematic, while
+       wiring and mismatch between the three drivers each move it by more.
+     - The window is held over mismatch across three segments and on the extracted core, and the
+       efficiency decks print the least dead time at the power gates.
+     - ``dead_time_spread`` with 8 samples (rows ``dead_time_spread_floor`` and
+       ``dead_time_spread_ceiling``); rows ``dead_time_20mw`` and ``dead_time_2mw``.
+   * - F6
+     - medium
+     - The kit's junctions carry no stored charge, so body-diode recovery and substrate injection are
+       not simulated.
+     - Stated beside the efficiency figures in the README.
+     - None by simulation.
+   * - F7
+     - low
+     - The alternating tap makes the threshold comparator approach U(n) and D(n) from opposite states,
+       so its hysteresis narrows the gap between them.
+     - The trim search measures the trip levels with the same alternation.
+     - The model's trim search, not built yet (listed in ``signoff/pending``).
+   * - F8
+     - medium
+     - The efficiency decks delivered 1 to 6 % under their nominal power.
+     - Each deck's input amplitude is set from the gain measured at tt, so that it lands on its nominal
+       power there. The 2 % window is held at every corner.
+     - Rows ``load_power_20mw``, ``load_power_2mw`` and ``load_power_0p2mw``.
+   * - F9
+     - high
+     - The loosened solver options of the whole-circuit decks moved the one-segment stage loss at
+       ss_hot by 12 %.
+     - The options are chosen by ``make tolerance`` against a run at reltol 1e-4 on ``eff_2mw`` at
+       ff_hot and ``loss_0p2mw`` at ss_hot, within 0.5 point on each.
+     - ``make tolerance``; its table is in the README.

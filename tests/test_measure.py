@@ -127,9 +127,85 @@ def test_stage_loss_is_supply_less_switch_node_power():
     assert measure.stage_loss(table, 10e-6, 50e-6) == pytest.approx(0.005, rel=1e-9)
 
 
-def test_segment_count_reads_the_last_levels():
-    table = {"seg2": np.array([1.8, 0.0]), "seg1": np.array([0.0, 1.8]), "seg0": np.array([0.0, 1.8])}
-    assert measure.segments(table, 1.8) == 2
+def segment_table(counts, step=1e-6, vcore=1.8):
+    counts = np.asarray(counts)
+    return {
+        "time": step * np.arange(len(counts)),
+        "seg2": np.where(counts >= 3, vcore, 0.0),
+        "seg1": np.where(counts >= 2, vcore, 0.0),
+        "seg0": np.where(counts >= 1, vcore, 0.0),
+    }
+
+
+def test_segment_count_in_a_steady_window():
+    table = segment_table([3, 1, 1, 2, 2, 2, 2, 2])
+    figures = measure.segment_figures(table, 1.8, 3.5e-6, 7e-6)
+    assert (figures["segments_min"], figures["segments_max"]) == (2, 2)
+    assert figures["segments_last_change_us"] == pytest.approx(3.0)
+
+
+def test_segment_count_that_changes_inside_the_window_shows():
+    # a 2-3-2 hunt inside the window: lowest and highest differ
+    table = segment_table([1, 2, 2, 3, 2, 2])
+    figures = measure.segment_figures(table, 1.8, 1e-6, 5e-6)
+    assert (figures["segments_min"], figures["segments_max"]) == (2, 3)
+    assert figures["segments_last_change_us"] == pytest.approx(4.0)
+    # a late step down reads its lower count too
+    late = measure.segment_figures(segment_table([2, 2, 2, 2, 1]), 1.8, 1e-6, 4e-6)
+    assert (late["segments_min"], late["segments_max"]) == (1, 2)
+
+
+def test_segment_window_without_samples_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.segment_figures(segment_table([1, 1]), 1.8, 5e-6, 6e-6)
+
+
+def gate_drives(dead_rise, dead_fall, period=1e-6, step=0.05e-9, stop=4e-6):
+    """Gate overdrives (positive while on) of one segment with the given gaps in seconds.
+
+    The high side is on from 0.1 to 0.6 of each period; the low side leaves dead_rise before
+    the high side turns on, and turns on dead_fall after it turns off."""
+    t = np.arange(0.0, stop, step)
+    phase = t % period
+    high_on, high_off = 0.1 * period, 0.6 * period
+    drive_p = np.where((phase > high_on) & (phase < high_off), 1.0, -1.0)
+    drive_n = np.where((phase > high_off + dead_fall) | (phase < high_on - dead_rise), 1.0, -1.0)
+    return t, drive_p, drive_n
+
+
+def test_dead_time_of_known_gaps_both_ways():
+    t, drive_p, drive_n = gate_drives(5e-9, 7e-9)
+    gaps = measure.dead_times(t, drive_p, drive_n, 1e-6, 3e-6)
+    assert gaps.min() == pytest.approx(5e-9, abs=0.1e-9)
+    assert gaps.max() == pytest.approx(7e-9, abs=0.1e-9)
+    t, drive_p, drive_n = gate_drives(7e-9, 5e-9)
+    assert measure.dead_times(t, drive_p, drive_n, 1e-6, 3e-6).min() == pytest.approx(5e-9, abs=0.1e-9)
+
+
+def test_overlap_reads_negative():
+    t, drive_p, drive_n = gate_drives(-1e-9, 6e-9)
+    assert measure.dead_times(t, drive_p, drive_n, 1e-6, 3e-6).min() == pytest.approx(-1e-9, abs=0.1e-9)
+
+
+def test_least_dead_time_takes_the_worst_segment_in_either_order():
+    table = {}
+    for segment, (rise, fall) in zip((1, 2, 3), ((6e-9, 6e-9), (4.5e-9, 6e-9), (6e-9, 8e-9))):
+        t, table[f"ovp{segment}"], table[f"ovn{segment}"] = gate_drives(rise, fall)
+    table["time"] = t
+    assert measure.least_dead_time_ns(table, 1e-6, 3e-6) == pytest.approx(4.5, abs=0.1)
+    table["ovp1"], table["ovp2"] = table["ovp2"], table["ovp1"]
+    table["ovn1"], table["ovn2"] = table["ovn2"], table["ovn1"]
+    assert measure.least_dead_time_ns(table, 1e-6, 3e-6) == pytest.approx(4.5, abs=0.1)
+
+
+def test_dead_time_without_switching_fails():
+    t = np.arange(0.0, 4e-6, 1e-9)
+    table = {"time": t}
+    for segment in (1, 2, 3):
+        table[f"ovp{segment}"] = np.full_like(t, -1.0)
+        table[f"ovn{segment}"] = np.full_like(t, 1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.least_dead_time_ns(table, 1e-6, 3e-6)
 
 
 def test_missing_table_fails(tmp_path):
@@ -167,18 +243,54 @@ def test_command_prints_the_figures(tmp_path, monkeypatch, capsys):
     assert float(printed["load_power_mw"]) == pytest.approx(2.0, rel=1e-3)
 
 
+def loss_table(supply_one, supply_three, counts=(1, 3)):
+    t = grid(stop=460e-6)
+    table = synthetic_stage(power=0.2e-3)
+    table = {name: np.interp(t, np.arange(len(column)) * 2e-9, column) for name, column in table.items() if name != "time"}
+    table["time"] = t
+    table["i_l"] = np.full_like(t, 1e-4)
+    table["sw"] = np.full_like(t, 1.0)
+    table["p_pvdd"] = np.where(t < 245e-6, supply_one, supply_three)
+    second = t >= 245e-6
+    levels = np.where(second, counts[1], counts[0])
+    table.update({name: column for name, column in segment_table(levels).items() if name != "time"})
+    return table
+
+
+LOSS_WINDOWS = ["--start", "30e-6", "--stop", "230e-6", "--three-start", "260e-6", "--three-stop", "460e-6"]
+
+
 def test_loss_ratio_puts_one_segment_over_three(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_VDD", "3.3")
     monkeypatch.setenv("SIGNOFF_VCORE", "1.8")
-    for name, supply in (("one", 0.3e-3), ("three", 0.5e-3)):
-        table = synthetic_stage(power=0.2e-3)
-        table["i_l"] = np.full_like(table["time"], 1e-4)
-        table["sw"] = np.full_like(table["time"], 1.0)
-        table["p_pvdd"] = np.full_like(table["time"], supply)
-        write_table(str(tmp_path / f"{name}.dat"), table)
-    assert measure.main(["stage_loss", "--start", "30e-6", "--stop", "230e-6", "--dir", str(tmp_path)]) == 0
+    write_table(str(tmp_path / "wave.dat"), loss_table(0.3e-3, 0.5e-3))
+    assert measure.main(["stage_loss", *LOSS_WINDOWS, "--dir", str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["loss_ratio_pct"]) == pytest.approx(100 * 0.2e-3 / 0.4e-3, rel=1e-6)
+    assert (printed["segments_one_max"], printed["segments_three_min"]) == ("1", "3")
+
+
+def test_loss_ratio_reads_the_windows_in_order(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    monkeypatch.setenv("SIGNOFF_VCORE", "1.8")
+    write_table(str(tmp_path / "wave.dat"), loss_table(0.5e-3, 0.3e-3, counts=(2, 2)))
+    assert measure.main(["stage_loss", *LOSS_WINDOWS, "--dir", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["loss_ratio_pct"]) == pytest.approx(200.0, rel=1e-6)
+    assert (printed["segments_one_max"], printed["segments_three_min"]) == ("2", "2")
+
+
+def test_loss_ratio_without_its_second_window_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    monkeypatch.setenv("SIGNOFF_VCORE", "1.8")
+    write_table(str(tmp_path / "wave.dat"), loss_table(0.3e-3, 0.5e-3))
+    assert measure.main(["stage_loss", "--start", "30e-6", "--stop", "230e-6", "--dir", str(tmp_path)]) == 1
+
+
+def test_command_fails_without_its_corner(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    write_table(str(tmp_path / "wave.dat"), synthetic_stage())
+    assert measure.main(["efficiency", "--start", "30e-6", "--stop", "230e-6", "--dir", str(tmp_path)]) == 1
 
 
 def test_board_file_holds_the_values_of_the_measurement():
