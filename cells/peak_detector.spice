@@ -5,10 +5,10 @@ xnb ibias ibias avss avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 nf=2 ad=2.9 as=2
 xnt tail ibias avss avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 nf=2 ad=2.9 as=2.9 pd=11.16 ps=11.16 $ copy of xnb, 2 uA tail
 
 * input pair, mirror diode on the vpk side so gate falls when in rises
-xn1 gate in tail avss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.1 uA/um, gm/ID 18
-xn2 dm vpk tail avss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matched to xn1
-xp1 dm dm avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.25 uA/um, L=2 for gain
-xp2 gate dm avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xp1
+xn1 gate in tail avss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 0.025 uA/um, gm/ID 18, 160 um2 for 1 mV of pair offset
+xn2 dm vpk tail avss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matched to xn1
+xp1 dm dm avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 0.06 uA/um, gm/ID 11, 128 um2 for matching
+xp2 gate dm avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matched to xp1
 
 * charge device and hold capacitor
 xpc vpk gate avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ under 1 uA of charge current, small gate for fast turn-off

@@ -30,14 +30,4 @@ xn1_p n1 n0 pvdd pvdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=5.8
 xn2_n gn n1 pvss pvss sky130_fd_pr__nfet_g5v0d10v5 w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ fan-out 7 into about 1.6 pF, turns the low side off
 xn2_p gn n1 pvdd pvdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ fan-out 7, turns the low side on
 
-* wire loads
-cen_b en_b pvss 3f
-cp0 p0 pvss 3f
-cp1 p1 pvss 5f
-cp2 p2 pvss 10f
-cp3 p3 pvss 20f
-clo_b lo_b pvss 3f
-cn0 n0 pvss 5f
-cn1 n1 pvss 10f
-
 .ends seg_driver

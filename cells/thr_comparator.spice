@@ -5,20 +5,20 @@ xnb ibias ibias avss avss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd
 xnt tail ibias avss avss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ half of xnb, 1 uA tail
 
 * input pair
-xn1 a vpk tail avss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.05 uA/um, gm/ID 18, L=1 for matching
-xn2 b vth tail avss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matched to xn1
+xn1 a vpk tail avss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 0.0125 uA/um, gm/ID 18, 160 um2 for 1 mV of pair offset
+xn2 b vth tail avss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matched to xn1
 
 * loads, diodes with a cross-coupled pair for hysteresis
-* The cross pair is 8 % stronger than the diodes, so the stage latches and trips at about
-* n*Ut*ln(1.08) either side of balance (about 2.5 mV each way, 5 mV of hysteresis).
-xp3 a a avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=2 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ 0.4 uA/um when latched
-xp4 b b avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=2 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ matched to xp3
-xp5 a b avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=2.7 l=2 ad=0.78 as=0.78 pd=5.98 ps=5.98 $ 1.08 of xp3 sets the hysteresis
-xp6 b a avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=2.7 l=2 ad=0.78 as=0.78 pd=5.98 ps=5.98 $ matched to xp5
+* The cross pair is 2.5 % stronger than the diodes, so the stage latches with about 1.3 mV
+* of hysteresis on a slow input. The latch delay roughly doubles that on a 0.1 mV/us ramp.
+xp3 a a avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 0.2 uA/um when latched, 20 um2 for matching
+xp4 b b avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matched to xp3
+xp5 a b avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=5.125 l=4 ad=1.49 as=1.49 pd=10.83 ps=10.83 $ 1.025 of xp3 sets the hysteresis
+xp6 b a avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=5.125 l=4 ad=1.49 as=1.49 pd=10.83 ps=10.83 $ matched to xp5
 
 * single-ended output stage, 2 uA
-xp7 out a avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ twice xp3
-xp8 m b avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ twice xp4
+xp7 out a avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1.6 times xp3 at the same L, 0.9 uA
+xp8 m b avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to xp7
 xn9 m m avss avss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA/um
 xn10 out m avss avss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xn9
 

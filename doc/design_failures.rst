@@ -75,3 +75,34 @@ Speaker power under its nominal
    first-order loop, with a gain of about 13 at 10 kHz, leaves about 2 mV of it. This is not fixed. The
    dead-time floor of 4 ns and the loop gain set by the integrator and the carrier leave too little room,
    and the rows stay in ``signoff/pending``.
+
+Supply rails on package pins
+   With every supply and return through a pin of 1.5 nH and 0.1 ohm and no decoupling on the chip,
+   pvdd-pvss swung from 1.88 to 4.33 V at 20 mW and tt (a 25 us run of the whole circuit, schematic). The
+   chip now carries MIM decoupling across both rails. 200 pF held the swing to 0.16 V and 500 pF to
+   0.10 V, but the undamped banks rang for about 30 ns after every edge and made a quiescent run four
+   times slower (4 minutes for 60 us). Each bank now pairs 50 pF with 100 pF behind a 24 ohm
+   ``res_generic_po``, so the rail is damped near sqrt(L/C). Ten banks on pvdd and two on avdd hold the
+   bounce to about 45 mV in ``segment_block`` at tt and 59 mV in ``eff_2mw`` at ff_hot (schematic), and the
+   quiescent run is back to about a minute.
+
+Comparator delay after extraction
+   The drawn comparator's internal nets carry 11 to 14 fF of wiring against the 5 fF that the schematic
+   estimated, and the coupling of ``oa`` to ``ob`` is multiplied by the first inverter's gain. The first
+   drawing gave a 0.93 ns edge at tt. Same-net gates are joined in poly and the inverters' diffusion
+   straps are widened to 0.6 um, which gives 0.73 ns at tt and at most 0.85 ns at ff_hot, with the delay
+   grown from 12.7 to 17.2 ns (``signoff run signoff/pwm_comparator.toml``, extracted layout).
+
+Converged whole-circuit runs over the time-out
+   With the package pins and the decoupling in place, ``eff_2mw`` at ff_hot and ``loss_0p2mw`` at
+   ss_hot did not finish within the default 30-minute limit of a bench at reltol 1e-4 or at the default
+   tolerances (``make tolerance``, schematic). The whole-circuit benches now set ``minutes``, and the
+   tolerance comparison was run again with a longer limit.
+
+Threshold path offset beyond the trim range
+   Before trim the threshold path's offset had a sigma of 10.0 mV over 8 samples at tt, so three sigma
+   of the trim code spanned -7.4 to +7.6 steps against -4 to +3 (``thr_path``, run ``build/match/base_mm``,
+   schematic). The cause was the input pairs and pmos loads of the peak detector and the threshold
+   comparator, at 5 to 10 um2 each. They now have 16 times that area at the same W/L and current, the
+   comparator's loads only 4 times because their gate capacitance slows the latch, and the sigma is
+   3.3 mV with -2.9 to +2.0 steps (run ``build/match/final_mm``, schematic).

@@ -340,7 +340,117 @@ def pwm_comparator():
     return canvas
 
 
-CELLS = {"pwm_comparator": pwm_comparator}
+def seg_driver():
+    canvas = Canvas("seg_driver")
+    rail_width = 2.0
+    bus_width = 1.6
+
+    # stages left to right, nmos then pmos: low-side chain, enable, high-side chain
+    # Finger widths are multiples of 0.01 um: over an odd multiple of 0.005 the
+    # contact columns fall off grid and their cuts snap to 0.165 um.
+    stages = [
+        (["pvss", "gn", "pvss", "gn", "pvss", "gn", "pvss"], ["n1"] * 6, 5.33,
+         ["pvdd", "gn", "pvdd", "gn", "pvdd", "gn", "pvdd"], ["n1"] * 6, 13.33),
+        (["pvss", "n1", "pvss"], ["n0"] * 2, 4,
+         ["pvdd", "n1", "pvdd"], ["n0"] * 2, 10),
+        (["n0", "pvss", "n0"], ["lo_b", "en_b"], 2.5,
+         ["n0", None, "pvdd"], ["lo_b", "en_b"], 6),
+        (["lo_b", "pvss"], ["lo"], 1,
+         ["lo_b", "pvdd"], ["lo"], 2.5),
+        (["pvss", "en_b"], ["en"], 1,
+         ["pvdd", "en_b"], ["en"], 2.5),
+        (["p0", None, "pvss"], ["hi", "en"], 2,
+         ["p0", "pvdd", "p0"], ["hi", "en"], 2.5),
+        (["pvss", "p1"], ["p0"], 1.5,
+         ["pvdd", "p1"], ["p0"], 4),
+        (["pvss", "p2", "pvss"], ["p1"] * 2, 3,
+         ["pvdd", "p2", "pvdd"], ["p1"] * 2, 7.5),
+        (["pvss", "p3", "pvss", "p3", "pvss"], ["p2"] * 4, 5.5,
+         ["pvdd", "p3", "pvdd", "p3", "pvdd"], ["p2"] * 4, 14),
+    ]
+    # last high-side stage in four strips to keep each poly gate run short
+    for _ in range(4):
+        stages.append((["pvss", "gp", "pvss", "gp", "pvss"], ["p3"] * 4, 5.5,
+                       ["pvdd", "gp", "pvdd", "gp", "pvdd"], ["p3"] * 4, 14))
+
+    # nmos row
+    y = TAP + TAP_GAP
+    nmos = [Strip(y, wn, 0.5, sd, gates) for sd, gates, wn, *_ in stages]
+    place(nmos, TAP + TAP_GAP)
+    n_ring = row(canvas, "n", nmos, "pvss", "bottom")
+
+    # met2 levels between the rows; the outputs get a wide bus of their own
+    extent = {}
+    for strip in nmos:
+        for net, x in list(zip(strip.sd, strip.sd_x)) + list(zip(strip.gates, strip.gate_x)):
+            if net in (None, "pvss"):
+                continue
+            lo, hi = extent.get(net, (x, x))
+            extent[net] = (min(lo, x), max(hi, x))
+    levels = []
+    for net in sorted((n for n in extent if n not in ("gp", "gn")), key=lambda n: extent[n][0]):
+        for level in levels:
+            if extent[level[-1]][1] + 0.9 < extent[net][0]:
+                level.append(net)
+                break
+        else:
+            levels.append([net])
+    wide = len(levels) // 2
+    levels.insert(wide, ["gn", "gp"])
+    tracks, y = {}, n_ring[3] + 0.25
+    for k, nets in enumerate(levels):
+        height = bus_width if k == wide else 0.5
+        y += height / 2 + (TRACK_PITCH - 0.5) / 2
+        for net in nets:
+            tracks[net] = y
+        y += height / 2 + (TRACK_PITCH - 0.5) / 2
+    top = y + 0.25
+
+    # pmos row, column for column over the nmos one
+    y = top + TAP + TAP_GAP_NEAR + max(stage[5] for stage in stages)
+    pmos = []
+    for strip, (_, _, _, sd, gates, wp) in zip(nmos, stages):
+        pmos.append(Strip(y, wp, 0.5, sd, gates, face=-1))
+        pmos[-1].place(strip.x)
+    p_ring = row(canvas, "p", pmos, "pvdd", "top")
+
+    # rail sources strapped in met1 to the ring's rail
+    for strips, rail, rail_y in ((nmos, "pvss", n_ring[1] + TAP / 2), (pmos, "pvdd", p_ring[3] - TAP / 2)):
+        for strip in strips:
+            lo, hi = strip.y_range()
+            for x, net in zip(strip.sd_x, strip.sd):
+                if net == rail:
+                    mcon_column(canvas, x, lo + 0.08, hi - 0.08)
+                    canvas.rect("met1", x - 0.115, min(lo + 0.02, rail_y), x + 0.115, max(hi - 0.02, rail_y))
+
+    # wide rails outside the rings
+    canvas.rect("met1", n_ring[0], n_ring[1] + TAP / 2 + 0.25, n_ring[2], n_ring[1] + TAP / 2 + 0.25 - rail_width)
+    canvas.rect("met1", p_ring[0], p_ring[3] - TAP / 2 - 0.25, p_ring[2], p_ring[3] - TAP / 2 - 0.25 + rail_width)
+
+    ends = route(canvas, nmos + pmos, tracks)
+
+    # output buses: wide met2 with a via stack on every drain column
+    for net in ("gp", "gn"):
+        x0, x1 = ends[net]
+        y = tracks[net]
+        canvas.rect("met2", x0 - 0.16, y - bus_width / 2, x1 + 0.16, y + bus_width / 2)
+        columns = sorted({x for strip in nmos + pmos for pin, x, _ in strip.pins if pin == net})
+        for x in columns:
+            canvas.rect("met1", x - 0.13, y - bus_width / 2 + 0.03, x + 0.13, y + bus_width / 2 - 0.03)
+            for dy in (-0.48, 0.48):
+                canvas.box("via", x, y + dy, 0.15, 0.15)
+
+    finish(canvas)
+
+    # ports
+    canvas.label("met1", "pvss", n_ring[0] + 1.0, n_ring[1] - 0.5)
+    canvas.label("met1", "pvdd", p_ring[0] + 1.0, p_ring[3] + 0.5)
+    for net in ("hi", "lo", "en", "gp", "gn"):
+        canvas.label("met2", net, sum(ends[net]) / 2, tracks[net])
+    return canvas
+
+
+CELLS = {"pwm_comparator": pwm_comparator, "seg_driver": seg_driver}
 
 
 def main(names):
