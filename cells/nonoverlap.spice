@@ -1,8 +1,8 @@
 .subckt nonoverlap_delay in out avdd avss
 xdly_n out in avss avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak stage; L = 0.5 spreads least over corners
 xdly_p out in avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=0.5 ad=0.72 as=0.72 pd=5.58 ps=5.58 $ weak stage; L = 0.5 spreads least over corners
-xload_n avss out avss avss sky130_fd_pr__nfet_g5v0d10v5 w=6.4 l=6.4 ad=1.86 as=1.86 pd=13.38 ps=13.38 $ sets the dead time; n and p hold the load over the swing
-xload_p avdd out avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=6.4 l=6.4 ad=1.86 as=1.86 pd=13.38 ps=13.38 $ sets the dead time; n and p hold the load over the swing
+xload_n avss out avss avss sky130_fd_pr__nfet_g5v0d10v5 w=6.15 l=6.15 ad=1.78 as=1.78 pd=12.88 ps=12.88 $ sets the dead time; n and p hold the load over the swing
+xload_p avdd out avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=6.15 l=6.15 ad=1.78 as=1.78 pd=12.88 ps=12.88 $ sets the dead time; n and p hold the load over the swing
 .ends nonoverlap_delay
 
 .subckt nonoverlap avdd avss in hi lo

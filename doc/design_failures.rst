@@ -106,3 +106,11 @@ Threshold path offset beyond the trim range
    comparator, at 5 to 10 um2 each. They now have 16 times that area at the same W/L and current, the
    comparator's loads only 4 times because their gate capacitance slows the latch, and the sigma is
    3.3 mV with -2.9 to +2.0 steps (run ``build/match/final_mm``, schematic).
+
+Non-overlap dead time over its ceiling once drawn
+   The wiring of the drawn generator, about 9 fF on each delay-line node and 22 fF on each late phase,
+   raised the longer dead time at ss_hot from 7.70 ns on the schematic to 8.23 ns on the extracted layout,
+   and the shorter one at ff_hot and -40 C from 4.18 ns to 4.51 ns (``nonoverlap_block``). The n and p
+   loads of the delay stage are now 6.15 um square instead of 6.4 um, which gives 4.19 ns and 7.68 ns
+   (run ``build/layout_nov/run``, extracted layout), while the schematic alone now gives 3.89 ns at
+   ff_hot and -40 C.

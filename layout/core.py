@@ -340,6 +340,150 @@ def pwm_comparator():
     return canvas
 
 
+def nonoverlap():
+    def rail_strap(canvas, strip, rail_y):
+        # the raised inverter's source reaches its rail in met1 as well as li1
+        x = strip.sd_x[0]
+        lo, hi = strip.y_range()
+        mcon_column(canvas, x, lo + 0.08, hi - 0.08)
+        canvas.rect("met1", x - STUB / 2, rail_y, x + STUB / 2, strip.near - strip.face * 0.02)
+
+    def logic(canvas, nmos, pmos, base, tracks):
+        """Rows of strips that end at the first stage, routed on met2 tracks
+        between them; returns both rings and each net's x extent."""
+        for strips in (nmos, pmos):
+            x = -TAP - TAP_GAP - sum(s.length for s in strips) - STRIP_GAP * (len(strips) - 1)
+            place(strips, x)
+        n_box = row(canvas, "n", nmos, "avss", "bottom")
+        p_box = row(canvas, "p", pmos, "avdd", "top")
+        ends = route(canvas, nmos + pmos, {net: base + y for net, y in tracks.items()})
+        return n_box, p_box, ends
+
+    # delay stage: weak inverter beside its load, both at the band
+    stage = Canvas("nonoverlap_delay")
+    side = 6.15
+    y = TAP + TAP_GAP
+    load_n = Strip(y, side, side, ["avss", "avss"], ["out"])
+    inverter_n = Strip(y + side - 1, 1, 0.5, ["avss", "out"], ["in"])
+    place([inverter_n, load_n], TAP + TAP_GAP)
+    n_ring = row(stage, "n", [inverter_n, load_n], "avss", "bottom")
+
+    band = n_ring[3] + 0.5
+    y = n_ring[3] + 1.33 + TAP + TAP_GAP_NEAR + side
+    load_p = Strip(y, side, side, ["avdd", "avdd"], ["out"], face=-1)
+    inverter_p = Strip(y - side + 2.5, 2.5, 0.5, ["avdd", "out"], ["in"], face=-1)
+    place([inverter_p, load_p], TAP + TAP_GAP)
+    p_ring = row(stage, "p", [inverter_p, load_p], "avdd", "top")
+    rail_strap(stage, inverter_n, n_ring[1] + TAP / 2)
+    rail_strap(stage, inverter_p, p_ring[3] - TAP / 2)
+
+    # input straight between the gate contacts, output along the band
+    gate = inverter_n.gate_x[0]
+    stage.rect("met1", gate - STUB / 2, inverter_n.contact, gate + STUB / 2, inverter_p.contact)
+    stage.rect("met1", n_ring[0], band - TRACK / 2, gate, band + TRACK / 2)
+    drain = inverter_n.sd_x[1]
+    stage.rect("met1", drain - STUB / 2, inverter_n.far + 0.02, drain + STUB / 2, inverter_p.far - 0.02)
+    load = load_n.gate_x[0]
+    stage.rect("met1", load - STUB / 2, load_n.contact, load + STUB / 2, load_p.contact)
+    stage.rect("met1", drain, band - TRACK / 2, n_ring[2], band + TRACK / 2)
+    finish(stage)
+
+    # two identical delay lines, x above y
+    canvas = Canvas("nonoverlap")
+    pitch = n_ring[2] - n_ring[0]
+    line_y = p_ring[3] + 3.6
+    for base in (0.0, line_y):
+        for k in range(4):
+            canvas.cell.add(gdstk.Reference(stage.cell, (k * pitch, base)))
+    right = 4 * pitch
+
+    # x line's logic: input inverter, set half of the latch, lo output
+    y = line_y + TAP + TAP_GAP
+    top = line_y + p_ring[3] - TAP - TAP_GAP
+    nmos = [Strip(y, 1, 0.5, ["avss", "in_b"], ["in"]),
+            Strip(y, 2, 0.5, ["x", None, "avss"], ["in", "y_late"]),
+            Strip(y, 3, 0.5, ["avss", "lo"], ["y_late"])]
+    pmos = [Strip(top, 2.5, 0.5, ["in_b", "avdd", "x", "avdd"], ["in", "in", "y_late"], face=-1),
+            Strip(top, 2.5, 0.5, ["lo", "avdd", "lo", "avdd"], ["y_late"] * 3, face=-1)]
+    tracks_x = {"y_late": band - 2.4, "in_b": band - 1.6, "in": band - 0.8, "x": band, "lo": band + 3.2}
+    n_x, p_x, ends_x = logic(canvas, nmos, pmos, line_y, tracks_x)
+
+    # y line's logic: reset half of the latch, hi output
+    y = TAP + TAP_GAP
+    top = p_ring[3] - TAP - TAP_GAP
+    nmos = [Strip(y, 2, 0.5, ["y", None, "avss"], ["in_b", "x_late"]),
+            Strip(y, 3, 0.5, ["avss", "hi"], ["x_late"])]
+    pmos = [Strip(top, 2.5, 0.5, ["avdd", "y", "avdd"], ["in_b", "x_late"], face=-1),
+            Strip(top, 2.5, 0.5, ["hi", "avdd", "hi", "avdd"], ["x_late"] * 3, face=-1)]
+    tracks_y = {"in_b": band - 3.2, "x_late": band - 2.4, "y": band, "hi": band + 3.2}
+    n_y, p_y, ends_y = logic(canvas, nmos, pmos, 0.0, tracks_y)
+
+    # abutted guard rings: close the gap between their li1
+    seams = []
+    for base in (0.0, line_y):
+        for k in range(4):
+            seams += [(k * pitch, base + n_ring[1], base + n_ring[3]),
+                      (k * pitch, base + p_ring[1], base + p_ring[3])]
+    seams = [s for s in seams if s[0] > 0] + [(0.0, n_x[1], n_x[3]), (0.0, p_x[1], p_x[3]),
+                                              (0.0, n_y[1], n_y[3]), (0.0, p_y[1], p_y[3])]
+    for x, y0, y1 in seams:
+        canvas.rect("li", x - TAP + 0.04, y0 + 0.04, x + TAP - 0.04, y1 - 0.04)
+
+    # x and y into the first stages
+    for net, base, ends in (("x", line_y, ends_x), ("y", 0.0, ends_y)):
+        y = base + band
+        via1(canvas, -0.25, y)
+        track(canvas, y, ends[net][0] - 0.16, -0.25)
+        canvas.rect("met1", -0.38, y - TRACK / 2, 0.2, y + TRACK / 2)
+
+    # late phases back between the lines, clear of the rails; x_late dips
+    # into met1 where y_late rises across it
+    low = p_ring[3] + 1.15
+    high = line_y - 1.15
+    x_late_turn, y_late_turn = right + 1.3, right + 0.5
+    for turn, y0, y1 in ((x_late_turn, line_y + band, low), (y_late_turn, band, high)):
+        canvas.rect("met1", right - 0.2, y0 - TRACK / 2, turn + 0.13, y0 + TRACK / 2)
+        via1(canvas, turn, y0)
+        canvas.rect("met2", turn - TRACK / 2, min(y0, y1), turn + TRACK / 2, max(y0, y1))
+    for x in (y_late_turn - 0.6, y_late_turn + 0.6):
+        via1(canvas, x, low)
+    canvas.rect("met1", y_late_turn - 0.73, low - TRACK / 2, y_late_turn + 0.73, low + TRACK / 2)
+
+    # left channel: in_b, y_late and x_late up or down into the logic
+    x0 = min(n_x[0], p_x[0], n_y[0], p_y[0])
+    in_b_column, y_late_column, x_late_column = x0 - 2.2, x0 - 1.4, x0 - 0.6
+    track(canvas, low, x_late_column - TRACK / 2, y_late_turn - 0.6)
+    track(canvas, low, y_late_turn + 0.6, x_late_turn + TRACK / 2)
+    track(canvas, high, y_late_column - TRACK / 2, y_late_turn + TRACK / 2)
+    joins = [(x_late_column, low, tracks_y["x_late"]),
+             (y_late_column, high, line_y + tracks_x["y_late"]),
+             (in_b_column, tracks_y["in_b"], line_y + tracks_x["in_b"])]
+    for x, y0, y1 in joins:
+        canvas.rect("met2", x - TRACK / 2, min(y0, y1) - TRACK / 2, x + TRACK / 2, max(y0, y1) + TRACK / 2)
+    track(canvas, tracks_y["x_late"], x_late_column, ends_y["x_late"][0])
+    track(canvas, line_y + tracks_x["y_late"], y_late_column, ends_x["y_late"][0])
+    track(canvas, tracks_y["in_b"], in_b_column, ends_y["in_b"][0])
+    track(canvas, line_y + tracks_x["in_b"], in_b_column, ends_x["in_b"][0])
+
+    # rails of both lines joined at the right end
+    rail_low = TAP / 2
+    rail_high = p_ring[3] - TAP / 2
+    for x, y0, y1 in ((right + 2.3, rail_low, line_y + rail_low), (right + 3.2, rail_high, line_y + rail_high)):
+        canvas.rect("met2", x - TRACK / 2, y0 - 0.25, x + TRACK / 2, y1 + 0.25)
+        for y in (y0, y1):
+            canvas.rect("met1", right - 0.2, y - 0.25, x + TRACK / 2, y + 0.25)
+            via1(canvas, x, y)
+    finish(canvas)
+
+    # ports
+    canvas.label("met1", "avss", n_y[0] + 1.0, n_y[1] + TAP / 2)
+    canvas.label("met1", "avdd", p_x[0] + 1.0, p_x[3] - TAP / 2)
+    canvas.label("met2", "in", sum(ends_x["in"]) / 2, line_y + tracks_x["in"])
+    canvas.label("met2", "lo", sum(ends_x["lo"]) / 2, line_y + tracks_x["lo"])
+    canvas.label("met2", "hi", sum(ends_y["hi"]) / 2, tracks_y["hi"])
+    return canvas
+
+
 def seg_driver():
     canvas = Canvas("seg_driver")
     rail_width = 2.0
@@ -450,7 +594,7 @@ def seg_driver():
     return canvas
 
 
-CELLS = {"pwm_comparator": pwm_comparator, "seg_driver": seg_driver}
+CELLS = {"pwm_comparator": pwm_comparator, "nonoverlap": nonoverlap, "seg_driver": seg_driver}
 
 
 def main(names):
@@ -459,7 +603,8 @@ def main(names):
         if name not in CELLS:
             sys.exit(f"core.py: unknown cell {name}; known: {' '.join(CELLS)}")
         library = gdstk.Library(unit=1e-6, precision=1e-9)
-        library.add(CELLS[name]().cell)
+        cell = CELLS[name]().cell
+        library.add(cell, *cell.dependencies(True))
         library.write_gds(OUT / f"{name}.gds")
         print(f"wrote build/gds/{name}.gds")
 
