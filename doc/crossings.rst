@@ -80,12 +80,11 @@ The figures below come from one run of ``make crossings``, which calls::
 
    signoff run crossings/draseg_crossings.toml -j 2 --out build/crossings
 
-Every block is simulated from its schematic netlist; no extracted layout is used, although the lock
-judges ``comparator_edge`` on the extracted comparator. The run ended ``SIGNOFF PASS``, with 17 of 17
-rows met at all five crossings (179 s for the benches on two cores). The netlists were those with the
-non-overlap delay stage as the subcircuit ``nonoverlap_delay``, the PWM comparator without wire-load
-capacitors, and ``segment_block`` with package pins on its supplies and returns. The non-overlap
-generator still carried its wire-load capacitors (3 fF on each inner node, 40 fF on ``hi`` and ``lo``).
+The comparator, the non-overlap generator and the segment drivers are simulated from their extracted
+layouts (capacitance only), and every other block from its schematic. The threshold path has the
+matched sizes of the peak detector and the threshold comparator, and ``segment_block`` runs on package
+pins with the chip's decoupling. The run ended ``SIGNOFF PASS``, with 17 of 17 rows met at all five
+crossings, in 6.7 minutes on two cores.
 
 Results
 -------
@@ -109,25 +108,25 @@ Every row held at every crossing.
      - deg
      - 94.2
      - 94.8
-     - 100.5
+     - 100.4
      - 100.3
      - 94.8
    * - comparator_edge
      - at most 5
      - ns
-     - 0.467
-     - 0.635
-     - 0.474
-     - 0.475
-     - 0.570
+     - 0.607
+     - 0.875
+     - 0.639
+     - 0.668
+     - 0.787
    * - peak_detector_overshoot
      - at most 10
      - %
-     - 0.45
-     - 0.84
-     - 0.46
-     - 0.46
-     - 0.85
+     - 1.00
+     - 0.67
+     - 0.79
+     - 1.03
+     - 0.72
    * - bias_startup
      - at most 150
      - us
@@ -139,22 +138,23 @@ Every row held at every crossing.
    * - peak_track
      - at most 3
      - %
-     - 0.45
-     - 0.84
-     - 0.46
-     - 0.46
-     - 0.85
+     - 1.00
+     - 0.67
+     - 0.79
+     - 1.03
+     - 0.72
    * - peak_droop
      - at most 5
      - %
-     - 2.68
-     - 4.17
-     - 1.03
-     - 1.65
-     - 3.24
+     - 2.61
+     - 4.07
+     - 1.00
+     - 1.61
+     - 3.16
    * - peak_above_u1
      - 1
      -
+     - 1
      - 1
      - 1
      - 1
@@ -203,45 +203,45 @@ Every row held at every crossing.
    * - dead_time_floor
      - at least 4
      - ns
-     - 4.225
-     - 6.145
-     - 4.959
-     - 4.226
-     - 7.517
+     - 4.179
+     - 6.059
+     - 4.896
+     - 4.180
+     - 7.425
    * - dead_time_ceiling
      - at most 8
      - ns
-     - 4.327
-     - 6.317
-     - 5.076
-     - 4.333
-     - 7.721
+     - 4.313
+     - 6.274
+     - 5.059
+     - 4.317
+     - 7.673
    * - vcm_error
      - at most 1
      - mV
-     - 0.004
-     - 0.004
-     - 0.011
      - 0.010
-     - 0.009
+     - 0.012
+     - 0.010
+     - 0.001
+     - 0.011
    * - trim_step
      - 3 to 5
      - mV
-     - 4.45
-     - 3.62
-     - 4.40
+     - 4.44
+     - 3.63
      - 4.38
-     - 3.62
+     - 4.39
+     - 3.63
    * - threshold_trim
      - -4 to 3
      - steps
-     - 0.04
-     - 0.54
-     - 0.22
-     - 0.16
-     - 0.48
+     - -0.24
+     - -0.07
+     - 0.10
+     - 0.15
+     - -0.07
 
-The least margin is in the dead time. The floor holds by 0.225 ns at ff_cold_3v6 (4.226 ns at
-ff_cold_rc_high), and the ceiling by 0.28 ns at ss_hot_rc_low. The peak detector droops most at
-ff_hot_3v0 (4.17 % against 5 %). The nominal offset of the threshold path at U(1) lies between -1.97 mV
-(ff_hot_3v0) and -0.17 mV (ff_cold_3v6), well inside the trim range at every crossing.
+The least margin is in the dead time. The floor holds by 0.18 ns at ff_cold_3v6 and ff_cold_rc_high,
+and the ceiling by 0.33 ns at ss_hot_rc_low. The peak detector droops most at ff_hot_3v0 (4.07 % against
+5 %). The comparator edge is longest at ff_hot_3v0 (0.87 ns against 5 ns). The threshold path needs a
+trim code between -0.24 and +0.15 steps at every crossing, well inside its range.

@@ -19,6 +19,7 @@ CANDIDATES = {
     REFERENCE: "klu reltol=1e-4",
     "default": "klu",
     "bypass": "klu bypass=1",
+    "loose_charge": "klu bypass=1 abstol=1e-10 vntol=1e-5 chgtol=1e-13",
     "loose_reltol": "klu reltol=2e-3",
     "loose_all": "klu bypass=1 reltol=2e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-13",
 }
@@ -52,11 +53,12 @@ def run(folder, bench, corner, figure):
     command = ["signoff", "sim", "signoff/draseg.toml", bench, "--corner", corner, "--out", f"build/{bench}"]
     process = subprocess.Popen(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     output = process.stdout.read()
-    _, status, usage = os.wait4(process.pid, 0)
+    _, _, usage = os.wait4(process.pid, 0)
     with open(os.path.join(folder, f"{bench}.log"), "w") as handle:
         handle.write(output)
     match = re.search(rf"^{bench} {corner}:.*\b{figure}=([-+0-9.eE]+)", output, re.M)
-    if os.waitstatus_to_exitcode(status) != 0 or not match:
+    # a row that misses makes the command exit non-zero, so only a missing figure counts as a failed run
+    if not match:
         return None, usage.ru_utime + usage.ru_stime
     return float(match.group(1)), usage.ru_utime + usage.ru_stime
 
