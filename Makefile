@@ -2,7 +2,7 @@ COSIM := build/cosim/seg_ctrl_cosim.so
 RTL := rtl/seg_ctrl.sv rtl/seg_ctrl_cosim.v
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim layout tables test run-tt tolerance check clean
+.PHONY: all cosim layout layout-png tables test run-tt tolerance check clean
 
 all: cosim layout
 
@@ -16,6 +16,10 @@ $(COSIM): $(RTL)
 
 layout:
 	python3 layout/core.py
+
+# doc/core_layout.png, committed; needs the klayout module from PyPI
+layout-png: layout
+	python3 tools/layout_png.py
 
 tables:
 	python3 tools/gmid_tables.py

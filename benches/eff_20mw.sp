@@ -1,5 +1,7 @@
 eff_20mw: 20 mW in the speaker, three segments forced
-.param amp=1.182 offset=0 mode1_v=1 mode0_v=1 mode1_at=1
+* amp lands on 20 mW at tt: 1.182 V gave 19.80 mW in signoff sim signoff/draseg.toml eff_20mw --corner tt
+* (extracted core, klu bypass=1)
+.param amp=1.188 offset=0 mode1_v=1 mode0_v=1 mode1_at=1
 .include $ROOT/benches/harness.spice
 .tran 5n 230u 0 50n
 .control

@@ -1,5 +1,7 @@
 eff_2mw: 2 mW in the speaker, segments chosen by the controller
-.param amp=0.374 offset=0 mode1_v=0 mode0_v=0 mode1_at=1
+* amp lands on 2 mW at tt: 0.374 V gave 1.965 mW in signoff sim signoff/draseg.toml eff_2mw --corner tt
+* (extracted core, klu bypass=1)
+.param amp=0.3773 offset=0 mode1_v=0 mode0_v=0 mode1_at=1
 .include $ROOT/benches/harness.spice
 .tran 5n 300u 0 50n
 .control

@@ -56,11 +56,23 @@ def run(folder, bench, corner, figure):
     _, _, usage = os.wait4(process.pid, 0)
     with open(os.path.join(folder, f"{bench}.log"), "w") as handle:
         handle.write(output)
-    match = re.search(rf"^{bench} {corner}:.*\b{figure}=([-+0-9.eE]+)", output, re.M)
     # a row that misses makes the command exit non-zero, so only a missing figure counts as a failed run
+    return figure_from_output(output, bench, corner, figure), usage.ru_utime + usage.ru_stime
+
+
+def figure_from_output(output, bench, corner, figure):
+    """The figure that `signoff sim` printed for this bench and corner, or None."""
+    match = re.search(rf"^{bench} {corner}:(?:.*[ ,])?{figure}=([^,\s]+)", output, re.M)
     if not match:
-        return None, usage.ru_utime + usage.ru_stime
-    return float(match.group(1)), usage.ru_utime + usage.ru_stime
+        return None
+    try:
+        return float(match.group(1))
+    except ValueError:
+        return None
+
+
+def agrees(value, reference):
+    return value is not None and reference is not None and abs(value - reference) <= AGREEMENT_POINTS
 
 
 def main(argv=None):
@@ -82,17 +94,15 @@ def main(argv=None):
              "|---|" + "---|---|" * len(RUNS) + "---|"]
     failed = False
     for name, options in CANDIDATES.items():
-        cells, agrees = [], True
+        cells, every = [], True
         for bench, _, _ in RUNS:
             value, cpu = figures[(name, bench)]
             reference = figures[(REFERENCE, bench)][0]
-            if value is None or reference is None:
-                agrees, failed = False, True
-                cells += ["failed", f"{cpu:.0f}"]
-                continue
-            agrees &= abs(value - reference) <= AGREEMENT_POINTS
-            cells += [f"{value:.2f}", f"{cpu:.0f}"]
-        lines.append(f"| `{options}` | " + " | ".join(cells) + f" | {'yes' if agrees else 'no'} |")
+            if value is None:
+                failed = True
+            every &= agrees(value, reference)
+            cells += ["failed" if value is None else f"{value:.2f}", f"{cpu:.0f}"]
+        lines.append(f"| `{options}` | " + " | ".join(cells) + f" | {'yes' if every else 'no'} |")
     table = "\n".join(lines) + "\n"
     with open(os.path.join(args.out, "table.md"), "w") as handle:
         handle.write(table)
