@@ -114,3 +114,15 @@ Non-overlap dead time over its ceiling once drawn
    loads of the delay stage are now 6.15 um square instead of 6.4 um, which gives 4.19 ns and 7.68 ns
    (run ``build/layout_nov/run``, extracted layout), while the schematic alone now gives 3.89 ns at
    ff_hot and -40 C.
+
+Overlap read at the power gates under device bypass
+   With ``.option klu bypass=1`` the whole circuit agreed with the converged reference on efficiency and
+   stage loss, but with the extracted core the solver once in 400 edges crossed a whole switching edge in
+   one 22 ns step (``eff_20mw`` at ss_cold and ``eff_2mw`` at ff_hot, stopped ``signoff run``). The
+   dead-time measure interpolated across that step and read an overlap of 2 to 3.5 ns. Device bypass is
+   off in the whole-circuit decks now.
+
+Speaker power at 0.2 mW over the corners
+   With the extracted core the one-segment window delivers 0.2055 mW at tt and 0.1839 mW at ss_hot for the
+   same 0.118 V input (``loss_0p2mw``, default tolerances at ss_hot). The input is now set for 0.2 mW at tt,
+   so the ss corners stay about 10 % under the 2 % window, and the row is listed in ``signoff/pending``.

@@ -230,4 +230,5 @@ with a failing case. No limit was eased.
        ss_hot by 12 %.
      - The options are chosen by ``make tolerance`` against a run at reltol 1e-4 on ``eff_2mw`` at
        ff_hot and ``loss_0p2mw`` at ss_hot, within 0.5 point on each.
-     - ``make tolerance``; its table is in the README.
+     - ``make tolerance`` (table in the README): ``klu`` agrees with reltol 1e-4 within 0.01 point on
+       both figures and is used; device bypass agreed too but once stepped over a switching edge.

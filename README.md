@@ -29,65 +29,82 @@ threshold of the present segment count.
 
 ## Results
 
-Every figure below is from one run of `signoff run signoff/draseg.toml` on the schematic netlists (no
-block is drawn yet), at the four locked corners: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot
-(3.0 V, 85 C) and ff_hot (3.6 V, 85 C). The run writes the full table to
-`build/signoff/draseg/spec/table.md`. No model figure exists yet.
+The comparator, the non-overlap generator and the segment drivers are drawn (`layout/core.py`) and every
+whole-circuit deck simulates them from their extracted layouts (capacitance only). Every other block is
+simulated from its schematic. Every supply and return reaches the chip through a package pin of 1.5 nH and
+0.1 ohm, and the chip carries damped MIM decoupling (`cells/decap.spice`).
 
-| Row | Limit | Worst (corner) | Best | Source | Status |
+![Drawn core: non-overlap generator, PWM comparator and segment driver](doc/core_layout.png)
+
+The drawn blocks, each from `signoff run signoff/NAME.toml` (extracted layout, the four locked corners):
+
+| Block | Size | Row | Worst (corner) | Verdict |
+|---|---|---|---|---|
+| pwm_comparator | 48.7 x 16.6 um | comparator edge, at most 5 ns | 0.85 ns (ff_hot) | SIGNOFF PASS, with its planted layout fault caught by LVS |
+| nonoverlap | 53.6 x 39.0 um | dead time at the power gates, 4 to 8 ns | 4.19 ns (ff_hot at -40 C), 7.68 ns (ss_hot) | DRC, LVS and both rows met |
+| seg_driver | 42.5 x 31.2 um | gate edge, at most 1 ns | 0.64 ns (ss_hot) | SIGNOFF PASS |
+
+Whole-circuit figures at tt, each from one `signoff sim signoff/draseg.toml BENCH --corner tt` with the
+extracted core and `.option klu bypass=1`, before the inputs were set to land on their nominal power:
+
+| Deck | Input | Efficiency | Speaker power | Other |
+|---|---|---|---|---|
+| eff_20mw, three segments | 1.182 V | 89.77 % | 19.80 mW | least dead time 5.43 ns, rail bounce 83 mV |
+| eff_2mw, controller | 0.374 V | 72.38 % | 1.965 mW | 2 segments all through the window, gain -0.44 dB |
+| loss_0p2mw | 0.118 V | | 0.2055 mW (one segment) | stage loss 134.4 uW with one segment and 255.2 uW with three, ratio 52.7 % (limit 75 %) |
+
+The same decks at the other corners, from a `signoff run signoff/draseg.toml` that was stopped after its
+efficiency decks (extracted core, `klu bypass=1`, the inputs above): eff_20mw gave 88.8 % (ff_hot), 90.5 %
+(ss_cold) and 88.8 % (ss_hot) with 19.49 to 19.70 mW; eff_2mw gave 67.3 % (ff_hot) and 72.6 % (ss_hot)
+with 1.947 to 1.972 mW and two segments. In that run two edges in 400 at ss_cold (eff_20mw) and ff_hot
+(eff_2mw) were crossed by the solver in one 22 ns step, which the dead-time measure read as an overlap of
+2 to 3.5 ns. Device bypass is therefore off in the decks now, and the whole run with the final options
+has not completed yet. Each deck's input is now set from its tt run (1.188, 0.3773 and 0.1164 V).
+
+The efficiency figures leave out body-diode reverse recovery and substrate injection during the dead
+time, because the kit's junctions carry no stored charge.
+
+### Solver options
+
+`make tolerance` (`tools/tolerance.py`) runs the two decks of least margin under each candidate set of
+options, each in its own copy of the project, against a converged run at reltol 1e-4. The figures below
+are from those runs on the schematic core with package pins (the reference and the default set were run
+again with a longer limit after the first pass timed out at 30 minutes). CPU times were taken on a loaded
+machine.
+
+| Options | eff_2mw at ff_hot | CPU min | loss ratio at ss_hot | CPU min | Agrees within 0.5 point |
 |---|---|---|---|---|---|
-| Efficiency at 20 mW, three segments | at least 80 % | 89.2 % (ff_hot) | 91.0 % | schematic | met |
-| Efficiency at 2 mW, controller | at least 55 % | 67.1 % (ff_hot) | 77.0 % | schematic | met |
-| Stage loss, one over three segments, 0.2 mW | at most 75 % | 71.1 % (ss_hot) | 67.5 % | schematic | met |
-| Integrator phase margin | at least 55 deg | 95.6 deg (ff_hot) | 100.0 deg | schematic | met |
-| Comparator edge, 10 to 90 % | at most 5 ns | 0.72 ns (ff_hot) | 0.49 ns | schematic | met on the schematic, layout not drawn |
-| Supply current, no input, tt | at most 0.5 mA | 0.245 mA | | schematic | met |
-| Gain at 10 kHz, controller, tt | -1 to 1 dB | -0.43 dB | | schematic | met |
-| Gain at 10 kHz, controller | -1 to 1 dB | -0.47 dB (ss_hot) | -0.41 dB | schematic | met |
-| Switching frequency at 2 mW | 996 to 1004 kHz | 1000 kHz | | schematic | met |
-| Peak detector overshoot | at most 10 % | 0.79 % (ss_hot) | 0.49 % | schematic | met |
-| Bias start-up from a 100 us ramp | at most 150 us | 48.5 us (ss_cold) | 32.8 us | schematic | met |
-| Tracking shortfall, model | at most 3 points | | | model | not built |
-| Model against transistors at 2 mW | at most 3 points | | | model | not built |
-| Logic bench, setup and hold slack, route violations | | | | logic | not built |
-| THD+N at 1 kHz and 10 mW (stretch) | at most 0.5 % | | | model | not built |
+| `klu reltol=1e-4` (reference) | 67.51 % | 56 | 58.96 % | 84 | |
+| `klu` | 67.50 % | 27 | 58.96 % | 38 | yes |
+| `klu bypass=1` | 67.51 % | 24 | 58.97 % | 34 | yes, but see above |
+| `klu bypass=1 abstol=1e-10 vntol=1e-5 chgtol=1e-13` | 67.39 % | 12 | 58.00 % | 15 | no |
+| `klu reltol=2e-3` | 67.37 % | 17 | 56.10 % | 21 | no |
+| `klu bypass=1 reltol=2e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-13` | 67.22 % | 7 | 54.45 % | 7 | no |
 
-The project adds its own rows in the same run:
+Every looser set also let the power gates cross their thresholds out of order (least dead time -8 to -13 ns
+at ff_hot), which the converged runs do not show. With the converged options one whole-circuit deck takes
+about 30 to 60 CPU-minutes, so a CI run needs roughly an hour on 8 cores and does not fit the 2-core
+budget. That time has not yet been measured on a whole run.
 
-| Row | Limit | Worst (corner) | Status |
-|---|---|---|---|
-| Speaker power, 20 mW deck | 19.6 to 20.4 mW | 19.50 mW (ss_hot) | missed, pending |
-| Speaker power, 2 mW deck | 1.96 to 2.04 mW | 1.952 mW (ss_hot) | missed, pending |
-| Speaker power, 0.2 mW deck | 0.196 to 0.204 mW | 0.188 mW (ss_cold) | missed, pending |
-| Segments chosen at 2 mW | 2 | 2 at every corner | met |
-| Segments chosen with no input | 1 | 1 at every corner | met |
-| Switching frequency at 20 mW | 996 to 1004 kHz | 1000 kHz | met |
-| Switch-node mean, input 100 mV above mid-rail | 95 to 105 mV below mid-rail | 104.8 mV (tt), least 98.0 | met |
-| Bias settled after the 100 us and 10 ms ramps | within 10 % | 0.003 % | met |
-| Integrator output DC in the loop-gain bench | 1.2 to 2.1 V | 1.50 V (ss_cold) | met |
-| Switch on-resistance, tt | at most 3.5 ohm | 3.20 ohm (PMOS) | met |
-| Switch on-resistance | at most 4.8 ohm | 4.28 ohm (PMOS, ss_hot) | met |
-| Dead time at the power gates, at -40 C and 85 C | at least 4 ns | 4.23 ns (ff_hot at -40 C) | met |
-| Dead time at the power gates | at most 8 ns | 7.71 ns (ss_hot) | met |
-| Mid-rail reference against vdd/2 | at most 1 mV | 0.017 mV (ss_cold) | met |
-| Threshold trim step | 3 to 5 mV | 3.60 mV (ss_hot), greatest 4.36 mV (ff_hot) | met |
+### Other results
 
-The speaker power misses its 2 % window because the dead time takes a few millivolts off the fundamental
-at the switch node and the first-order loop, with a gain of about 13 at 10 kHz, removes only part of it.
-The error is about 2 mV at 2 and 0.2 mW, which is 1.7 % of the 0.113 V tone at 0.2 mW. Everything not met
-or not built is listed in `signoff/pending`.
-
-A whole-circuit run at tt, `make run-tt` (`eff_2mw`, 300 us with the controller active), took 197
-CPU-seconds on one core. With the input DC moved by +3 and -3 mV
-(`signoff sim signoff/draseg.toml eff_2mw --corner tt --at offset=0.003,-0.003`, schematic), `eff_2mw`
-gave 72.51 and 72.54 %, so the stored-energy correction holds the figure within 0.03 point.
+`doc/crossings.rst` holds the short benches at five crossings of supply, temperature and passives
+(`make crossings`, extracted core, SIGNOFF PASS with 17 of 17 rows). The threshold path's offset before
+trim has a sigma of 3.28 mV over 8 samples at tt, which needs trim codes from -2.95 to +1.98 steps at
+three sigma against the range of -4 to +3 (`thr_path`, schematic). The dead time across three segments
+over 8 mismatch samples at tt lies between 5.56 and 5.87 ns (`dead_time_spread`, schematic core). The
+model and the logic's bench and flow are not built yet. Everything not met or not built is listed in
+`signoff/pending`.
 
 ## Use
 
 | Command | What it does |
 |---|---|
 | `make run-tt` | builds the controller and runs the whole circuit at tt with the controller active (`eff_2mw`); prints efficiency, gain, switching frequency and segment count |
-| `make check` | runs the tests (`python3 -m pytest -q tests`) and then `signoff run` on `signoff/draseg.toml` |
+| `make layout` | draws the core into `build/gds/` (`make layout-png` renders `doc/core_layout.png`) |
+| `make check` | runs the tests (`python3 -m pytest -q tests`) and then `signoff run` on every configuration in `signoff/` |
+| `make tolerance` | compares the whole-circuit solver options against a converged run, outside CI |
+| `make crossings` | runs the short benches at the crossings, outside CI |
 
 `make check` runs `signoff run` on every configuration in `signoff/` and fails on SIGNOFF FAIL or ERROR. `.ci/run` installs what it needs, builds, runs `make check` and prints `signoff/pending`.
 
@@ -95,7 +112,7 @@ The project needs `signoff`, the team's sign-off command, on the path. Only a ru
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`.
 
 Other tools: ngspice 45 with XSPICE `d_cosim` and its `vlnggen` script, Verilator, the SKY130 kit under
-`$PDK_ROOT`, and Python with numpy, scipy, matplotlib, gdstk and pytest.
+`$PDK_ROOT`, and Python with numpy, scipy, matplotlib, gdstk and pytest (and the klayout module for the layout picture). Magic, Netgen and KLayout serve the drawn blocks' checks.
 
 ## Pins
 
@@ -122,6 +139,9 @@ Other tools: ngspice 45 with XSPICE `d_cosim` and its `vlnggen` script, Verilato
 | `rtl/` | `seg_ctrl.sv` and its d_cosim wrapper |
 | `benches/` | ngspice decks, the board and supply files, and `measure.py` for the whole-circuit figures |
 | `tables/` | gm/ID and gate-delay tables of the g5v0d10v5 devices, generated by `tools/gmid_tables.py` |
-| `signoff/` | the sign-off configuration, the copy of the locked limits and the pending list |
+| `signoff/` | the sign-off configurations, the copies of the locked limits and the pending list |
+| `layout/` | `core.py`, the gdstk script of the drawn core |
+| `crossings/` | the configuration of the crossings |
+| `tools/` | table, tolerance and layout-picture scripts |
 | `doc/` | design review and design failures |
-| `tests/` | tests of the measurement code |
+| `tests/` | tests of the measurement code, and the planted faults in `tests/faults/` |
