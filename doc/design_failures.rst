@@ -115,12 +115,12 @@ Non-overlap dead time over its ceiling once drawn
    (run ``build/layout_nov/run``, extracted layout), while the schematic alone now gives 3.89 ns at
    ff_hot and -40 C.
 
-Overlap read at the power gates under device bypass
-   With ``.option klu bypass=1`` the whole circuit agreed with the converged reference on efficiency and
-   stage loss, but with the extracted core the solver once in 400 edges crossed a whole switching edge in
-   one 22 ns step (``eff_20mw`` at ss_cold and ``eff_2mw`` at ff_hot, stopped ``signoff run``). The
-   dead-time measure interpolated across that step and read an overlap of 2 to 3.5 ns. Device bypass is
-   off in the whole-circuit decks now.
+Overlap read at the power gates on the shortest pulses
+   With the extracted core a few edges near the tone's peaks, where the pulses are shortest, were crossed
+   by the solver in one step of 7 to 22 ns, with device bypass (``eff_20mw`` at ss_cold, ``eff_2mw`` at
+   ff_hot) and with ``.option klu`` alone (``eff_20mw`` at ff_hot and ss_cold, ``eff_2mw`` at tt). The
+   dead-time measure interpolated across that step and read an overlap of 2 to 4.2 ns. This is not
+   resolved, and the rows ``dead_time_20mw`` and ``dead_time_2mw`` are listed in ``signoff/pending``.
 
 Speaker power at 0.2 mW over the corners
    With the extracted core the one-segment window delivers 0.2055 mW at tt and 0.1839 mW at ss_hot for the

@@ -231,4 +231,4 @@ with a failing case. No limit was eased.
      - The options are chosen by ``make tolerance`` against a run at reltol 1e-4 on ``eff_2mw`` at
        ff_hot and ``loss_0p2mw`` at ss_hot, within 0.5 point on each.
      - ``make tolerance`` (table in the README): ``klu`` agrees with reltol 1e-4 within 0.01 point on
-       both figures and is used; device bypass agreed too but once stepped over a switching edge.
+       both figures and is used.

@@ -56,10 +56,7 @@ extracted core and `.option klu bypass=1`, before the inputs were set to land on
 The same decks at the other corners, from a `signoff run signoff/draseg.toml` that was stopped after its
 efficiency decks (extracted core, `klu bypass=1`, the inputs above): eff_20mw gave 88.8 % (ff_hot), 90.5 %
 (ss_cold) and 88.8 % (ss_hot) with 19.49 to 19.70 mW; eff_2mw gave 67.3 % (ff_hot) and 72.6 % (ss_hot)
-with 1.947 to 1.972 mW and two segments. In that run two edges in 400 at ss_cold (eff_20mw) and ff_hot
-(eff_2mw) were crossed by the solver in one 22 ns step, which the dead-time measure read as an overlap of
-2 to 3.5 ns. Device bypass is therefore off in the decks now, and the whole run with the final options
-has not completed yet. Each deck's input is now set from its tt run (1.188, 0.3773 and 0.1164 V).
+with 1.947 to 1.972 mW and two segments. In that run, and again with `.option klu` alone in an unfinished clean run, a few edges near the tone's peaks were crossed by the solver in one step of 7 to 22 ns, which the dead-time measure read as an overlap of 2 to 4.2 ns. The whole-circuit dead-time rows are open in `signoff/pending` for that reason. The decks use `.option klu`, and the whole run with it has not completed yet. Each deck's input is now set from its tt run (1.188, 0.3773 and 0.1164 V).
 
 The efficiency figures leave out body-diode reverse recovery and substrate injection during the dead
 time, because the kit's junctions carry no stored charge.
@@ -76,7 +73,7 @@ machine.
 |---|---|---|---|---|---|
 | `klu reltol=1e-4` (reference) | 67.51 % | 56 | 58.96 % | 84 | |
 | `klu` | 67.50 % | 27 | 58.96 % | 38 | yes |
-| `klu bypass=1` | 67.51 % | 24 | 58.97 % | 34 | yes, but see above |
+| `klu bypass=1` | 67.51 % | 24 | 58.97 % | 34 | yes |
 | `klu bypass=1 abstol=1e-10 vntol=1e-5 chgtol=1e-13` | 67.39 % | 12 | 58.00 % | 15 | no |
 | `klu reltol=2e-3` | 67.37 % | 17 | 56.10 % | 21 | no |
 | `klu bypass=1 reltol=2e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-13` | 67.22 % | 7 | 54.45 % | 7 | no |
