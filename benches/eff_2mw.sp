@@ -3,7 +3,9 @@ eff_2mw: 2 mW in the speaker, segments chosen by the controller
 * (extracted core, klu bypass=1)
 .param amp=0.3773 offset=0 mode1_v=0 mode0_v=0 mode1_at=1
 .include $ROOT/benches/harness.spice
-.tran 5n 300u 0 50n
+* The 2 ns step limit keeps the solver from crossing a whole switching edge in one step after a
+* quiet stretch, which the dead-time measure read as a gate overlap of about 4 ns.
+.tran 5n 300u 0 2n
 .control
 set num_threads=1
 set wr_singlescale

@@ -83,8 +83,9 @@ The figures below come from one run of ``make crossings``, which calls::
 The comparator, the non-overlap generator and the segment drivers are simulated from their extracted
 layouts (capacitance only), and every other block from its schematic. The threshold path has the
 matched sizes of the peak detector and the threshold comparator, and ``segment_block`` runs on package
-pins with the chip's decoupling. The run ended ``SIGNOFF PASS``, with 17 of 17 rows met at all five
-crossings, in 6.7 minutes on two cores.
+pins with the chip's decoupling, and the integrator amplifier has the input stage that was enlarged for
+the loop's offset. The run ended ``SIGNOFF PASS``, with 17 of 17 rows met at all five crossings, in
+4.7 minutes on two cores. Only the phase margin moved from the run before that resizing (94 to 100 deg).
 
 Results
 -------
@@ -106,11 +107,11 @@ Every row held at every crossing.
    * - integrator_pm
      - at least 55
      - deg
-     - 94.2
-     - 94.8
-     - 100.4
-     - 100.3
-     - 94.8
+     - 67.5
+     - 66.1
+     - 82.6
+     - 83.8
+     - 64.9
    * - comparator_edge
      - at most 5
      - ns

@@ -116,11 +116,29 @@ Non-overlap dead time over its ceiling once drawn
    ff_hot and -40 C.
 
 Overlap read at the power gates on the shortest pulses
-   With the extracted core a few edges near the tone's peaks, where the pulses are shortest, were crossed
-   by the solver in one step of 7 to 22 ns, with device bypass (``eff_20mw`` at ss_cold, ``eff_2mw`` at
-   ff_hot) and with ``.option klu`` alone (``eff_20mw`` at ff_hot and ss_cold, ``eff_2mw`` at tt). The
-   dead-time measure interpolated across that step and read an overlap of 2 to 4.2 ns. This is not
-   resolved, and the rows ``dead_time_20mw`` and ``dead_time_2mw`` are listed in ``signoff/pending``.
+   With the extracted core, two edges in about 400 near the tone's peaks read an overlap of 2 to 4.2 ns
+   (``eff_20mw`` at ff_hot and ss_cold, ``eff_2mw`` at tt), with and without device bypass. After a
+   quiet stretch at the 50 ns step limit, the solver crossed the whole edge, both gates and the switch
+   node, in one step of about 7 ns, and the measure interpolated across it. The same deck run to 110 us
+   at ff_hot with a 2 ns step limit resolves that edge at 5.12 ns, and its efficiency moves from 89.934
+   to 89.937 % for 10 % more CPU time (runs ``eff_b`` and ``eff_a``, extracted core). The efficiency
+   decks now limit the step to 2 ns. The other decks keep 50 ns because they print averages only.
+
+Loss deck stopped on a timestep too small
+   With ``.option klu`` alone, ``loss_0p2mw`` at tt stopped at 173.75 us, at the end of a clock edge
+   in a quiet high phase, on a timestep too small (clean run of the whole configuration). The decks are
+   back on ``klu bypass=1``, which agreed with the reference at reltol 1e-4 within 0.01 point
+   (``make tolerance``) and finished the same deck at tt before.
+
+Loop offset over mismatch
+   Over 8 mismatch samples at tt the switch node settled 83.7 to 130.7 mV below mid-rail for a 100 mV
+   input, a sigma of 14.6 mV (``loop_polarity``, schematic integrator). The integrator amplifier's offset
+   appears twice at the switch node, and its input pair (10/1) and mirror (5/1) were small. The pair is
+   now 50/4 and the mirror 5/4 in strong inversion, with the output device 28/4 at the same density.
+   The larger pair cut the phase margin to 36 deg at ff_hot, so the Miller capacitor went from 0.85 to
+   1.5 pF and the zero resistor from 8 to 16 kohm, which gives 66 to 82 deg at the four corners. The
+   samples now give 96.7 to 105.7 mV, a sigma of 2.7 mV (both from
+   ``signoff sim signoff/draseg.toml loop_polarity --corner tt --samples 8``).
 
 Speaker power at 0.2 mW over the corners
    With the extracted core the one-segment window delivers 0.2055 mW at tt and 0.1839 mW at ss_hot for the

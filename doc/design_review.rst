@@ -205,7 +205,8 @@ with a failing case. No limit was eased.
      - The window is held over mismatch across three segments and on the extracted core, and the
        efficiency decks print the least dead time at the power gates.
      - ``dead_time_spread`` with 8 samples (rows ``dead_time_spread_floor`` and
-       ``dead_time_spread_ceiling``); rows ``dead_time_20mw`` and ``dead_time_2mw``.
+       ``dead_time_spread_ceiling``); rows ``dead_time_20mw`` and ``dead_time_2mw`` on the extracted
+       core with a 2 ns step limit.
    * - F6
      - medium
      - The kit's junctions carry no stored charge, so body-diode recovery and substrate injection are
@@ -230,5 +231,7 @@ with a failing case. No limit was eased.
        ss_hot by 12 %.
      - The options are chosen by ``make tolerance`` against a run at reltol 1e-4 on ``eff_2mw`` at
        ff_hot and ``loss_0p2mw`` at ss_hot, within 0.5 point on each.
-     - ``make tolerance`` (table in the README): ``klu`` agrees with reltol 1e-4 within 0.01 point on
-       both figures and is used.
+     - ``make tolerance`` (table in the README): ``klu`` and ``klu bypass=1`` agree with reltol 1e-4
+       within 0.01 point on both figures. ``klu bypass=1`` is used, because ``klu`` alone stopped the
+       loss deck at tt on a timestep too small, and the efficiency decks add a 2 ns step limit so that
+       no switching edge is crossed in one step.

@@ -56,7 +56,11 @@ extracted core and `.option klu bypass=1`, before the inputs were set to land on
 The same decks at the other corners, from a `signoff run signoff/draseg.toml` that was stopped after its
 efficiency decks (extracted core, `klu bypass=1`, the inputs above): eff_20mw gave 88.8 % (ff_hot), 90.5 %
 (ss_cold) and 88.8 % (ss_hot) with 19.49 to 19.70 mW; eff_2mw gave 67.3 % (ff_hot) and 72.6 % (ss_hot)
-with 1.947 to 1.972 mW and two segments. In that run, and again with `.option klu` alone in an unfinished clean run, a few edges near the tone's peaks were crossed by the solver in one step of 7 to 22 ns, which the dead-time measure read as an overlap of 2 to 4.2 ns. The whole-circuit dead-time rows are open in `signoff/pending` for that reason. The decks use `.option klu`, and the whole run with it has not completed yet. Each deck's input is now set from its tt run (1.188, 0.3773 and 0.1164 V).
+with 1.947 to 1.972 mW and two segments. Each deck's input is now set from its tt run (1.188, 0.3773 and
+0.1164 V). A few edges near the tone's peaks were crossed by the solver in one step of about 7 ns after a
+quiet stretch at the 50 ns step limit, which the dead-time measure read as an overlap of up to 4.2 ns.
+With a 2 ns limit the same edge in `eff_20mw` at ff_hot gives 5.12 ns, and the efficiency over 30 to
+110 us moves from 89.934 to 89.937 %, so the efficiency decks carry the 2 ns limit.
 
 The efficiency figures leave out body-diode reverse recovery and substrate injection during the dead
 time, because the kit's junctions carry no stored charge.
@@ -79,9 +83,8 @@ machine.
 | `klu bypass=1 reltol=2e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-13` | 67.22 % | 7 | 54.45 % | 7 | no |
 
 Every looser set also let the power gates cross their thresholds out of order (least dead time -8 to -13 ns
-at ff_hot), which the converged runs do not show. With the converged options one whole-circuit deck takes
-about 30 to 60 CPU-minutes, so a CI run needs roughly an hour on 8 cores and does not fit the 2-core
-budget. That time has not yet been measured on a whole run.
+at ff_hot), which the converged runs do not show. The decks use `klu bypass=1`, because `klu` alone
+stopped `loss_0p2mw` at tt on a timestep too small in a quiet phase.
 
 ### Other results
 
@@ -89,8 +92,9 @@ budget. That time has not yet been measured on a whole run.
 (`make crossings`, extracted core, SIGNOFF PASS with 17 of 17 rows). The threshold path's offset before
 trim has a sigma of 3.28 mV over 8 samples at tt, which needs trim codes from -2.95 to +1.98 steps at
 three sigma against the range of -4 to +3 (`thr_path`, schematic). The dead time across three segments
-over 8 mismatch samples at tt lies between 5.56 and 5.87 ns (`dead_time_spread`, schematic core). The
-model and the logic's bench and flow are not built yet. Everything not met or not built is listed in
+over 8 mismatch samples at tt lies between 5.56 and 5.87 ns (`dead_time_spread`, schematic core). For a 100 mV
+input the switch node settles 96.7 to 105.7 mV below mid-rail over 8 mismatch samples at tt, a sigma of
+2.7 mV (`loop_polarity`, schematic integrator). The model and the logic's bench and flow are not built yet. Everything not met or not built is listed in
 `signoff/pending`.
 
 ## Use
