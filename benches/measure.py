@@ -189,6 +189,21 @@ def efficiency_figures(table, start, stop, vdd):
     }
 
 
+QUIESCENT_COLUMNS = ["time", "p_pvdd", "p_avdd", "p_vcore", "i_l", "filt", "spk"]
+
+
+def quiescent_figures(table, start, stop, vdd, vcore):
+    """Supply current with the energy taken up by the off-chip parts over the window removed.
+
+    A drift of 40 uV on the 220 uF blocking capacitor over 40 us carries 0.2 mA, so the raw mean
+    of the supply current reads the start-up transient of the filter, not the chip."""
+    t = table["time"]
+    stored = stored_energy(table, stop) - stored_energy(table, start)
+    speaker_rail = mean(t, table["p_pvdd"] + table["p_avdd"], start, stop) - stored / (stop - start)
+    current = speaker_rail / vdd + mean(t, table["p_vcore"], start, stop) / vcore
+    return {"supply_current_ma": 1e3 * current, "stored_energy_nj": 1e9 * stored}
+
+
 def stage_loss(table, start, stop):
     """pvdd power less the power that the switch node delivers into the filter, uncorrected."""
     t = table["time"]
@@ -242,11 +257,8 @@ def main(argv=None):
             figures.update(segment_figures(table, vcore, args.start, args.stop, "segments_one"))
             figures.update(segment_figures(table, vcore, args.three_start, args.three_stop, "segments_three"))
         else:
-            table = read_table(path, ["time", "p_pvdd", "p_avdd", "p_vcore"] + SEGMENT_COLUMNS)
-            t = table["time"]
-            current = (mean(t, table["p_pvdd"] + table["p_avdd"], args.start, args.stop) / vdd
-                       + mean(t, table["p_vcore"], args.start, args.stop) / vcore)
-            figures = {"supply_current_ma": 1e3 * current}
+            table = read_table(path, QUIESCENT_COLUMNS + SEGMENT_COLUMNS)
+            figures = quiescent_figures(table, args.start, args.stop, vdd, vcore)
             figures.update(segment_figures(table, vcore, args.start, args.stop))
     except (MeasureError, KeyError, ValueError) as error:
         print(f"measure: {error}", file=sys.stderr)

@@ -6,11 +6,12 @@ quiescent: no input, controller in automatic mode
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vpvdd) i(vavdd) i(vvcore) pvdd_s avdd_s vcore_s seg2 seg1 seg0
+save i(vpvdd) i(vavdd) i(vvcore) pvdd_s avdd_s vcore_s seg2 seg1 seg0 i(vsense) filt spk
 run
+let i_l = i(vsense)
 let p_pvdd = -v(pvdd_s)*i(vpvdd)
 let p_avdd = -v(avdd_s)*i(vavdd)
 let p_vcore = -v(vcore_s)*i(vvcore)
-wrdata wave.dat p_pvdd p_avdd p_vcore seg2 seg1 seg0
+wrdata wave.dat p_pvdd p_avdd p_vcore seg2 seg1 seg0 i_l filt spk
 .endc
 .end

@@ -140,6 +140,15 @@ Loop offset over mismatch
    samples now give 96.7 to 105.7 mV, a sigma of 2.7 mV (both from
    ``signoff sim signoff/draseg.toml loop_polarity --corner tt --samples 8``).
 
+Quiescent current read the filter's start-up
+   Once the integrator's input stage was enlarged, ``quiescent`` at tt read -0.097 mA (clean run of the
+   whole configuration). Its figure was the raw mean of the supply currents from 20 to 60 us, while the
+   filter and the 220 uF blocking capacitor were still settling from the start of the run, and a drift of
+   40 uV on that capacitor over the window carries 0.2 mA either way. The figure now leaves out the change
+   of energy stored in the inductor and both capacitors, as the efficiency figure does, and prints it.
+   The four corners now read 0.132 to 0.179 mA, 0.143 mA at tt (``signoff sim signoff/draseg.toml
+   quiescent``, extracted core).
+
 Speaker power at 0.2 mW over the corners
    With the extracted core the one-segment window delivers 0.2055 mW at tt and 0.1839 mW at ss_hot for the
    same 0.118 V input (``loss_0p2mw``, default tolerances at ss_hot). The input is now set for 0.2 mW at tt,

@@ -300,3 +300,46 @@ def test_board_file_holds_the_values_of_the_measurement():
     assert values["cfilt"] == "140n" and measure.FILTER_CAP == 140e-9
     assert values["cblock"] == "220u" and measure.BLOCKING_CAP == 220e-6
     assert values["rspk"] == "32" and measure.SPEAKER_OHM == 32.0
+
+
+def quiet_table(pvdd_w=0.66e-3, vcore_w=0.18e-3, drift=0.0):
+    t = grid(stop=60e-6)
+    return {
+        "time": t,
+        "p_pvdd": np.full_like(t, pvdd_w),
+        "p_avdd": np.zeros_like(t),
+        "p_vcore": np.full_like(t, vcore_w),
+        "i_l": np.zeros_like(t),
+        "filt": 1.65 + drift * t,
+        "spk": np.zeros_like(t),
+    }
+
+
+def test_quiescent_current_of_known_rails():
+    figures = measure.quiescent_figures(quiet_table(), 20e-6, 60e-6, 3.3, 1.8)
+    assert figures["supply_current_ma"] == pytest.approx(0.2 + 0.1, rel=1e-6)
+    assert figures["stored_energy_nj"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_quiescent_current_leaves_out_the_blocking_capacitor_either_way():
+    # 1 V/s on 220 uF at 1.65 V carries 0.363 mA into the capacitor, or out of it
+    for drift in (1.0, -1.0):
+        table = quiet_table(drift=drift)
+        stored = measure.stored_energy(table, 60e-6) - measure.stored_energy(table, 20e-6)
+        assert np.sign(stored) == np.sign(drift)
+        table["p_pvdd"] = table["p_pvdd"] + stored / 40e-6
+        figures = measure.quiescent_figures(table, 20e-6, 60e-6, 3.3, 1.8)
+        assert figures["supply_current_ma"] == pytest.approx(0.3, rel=1e-3)
+
+
+def test_quiescent_without_the_filter_columns_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    monkeypatch.setenv("SIGNOFF_VCORE", "1.8")
+    table = quiet_table()
+    table.update(seg2=np.zeros_like(table["time"]), seg1=np.zeros_like(table["time"]), seg0=np.full_like(table["time"], 1.8))
+    arguments = ["quiescent", "--start", "20e-6", "--stop", "60e-6", "--dir", str(tmp_path)]
+    write_table(str(tmp_path / "wave.dat"), table)
+    assert measure.main(arguments) == 0
+    del table["filt"]
+    write_table(str(tmp_path / "wave.dat"), table)
+    assert measure.main(arguments) == 1
