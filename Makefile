@@ -34,9 +34,13 @@ run-tt: all
 tolerance: all
 	python3 tools/tolerance.py -j 5
 
+# Jobs run ahead of the cores, so that the 460 us loss decks start with the efficiency decks
+# instead of after them.
+JOBS ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
+
 # signoff exits 0 on PASS and OPEN, non-zero on FAIL and ERROR
 check: test
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	status=0; for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || status=1; done; exit $$status
 
 clean:
 	rm -rf build

@@ -44,23 +44,28 @@ The drawn blocks, each from `signoff run signoff/NAME.toml` (extracted layout, t
 | nonoverlap | 53.6 x 39.0 um | dead time at the power gates, 4 to 8 ns | 4.19 ns (ff_hot at -40 C), 7.68 ns (ss_hot) | DRC, LVS and both rows met |
 | seg_driver | 42.5 x 31.2 um | gate edge, at most 1 ns | 0.64 ns (ss_hot) | SIGNOFF PASS |
 
-Whole-circuit figures at tt, each from one `signoff sim signoff/draseg.toml BENCH --corner tt` with the
-extracted core and `.option klu bypass=1`, before the inputs were set to land on their nominal power:
+Whole-circuit figures from the clean run of the whole configuration on commit 04f2af3 (`.ci/run` with
+an empty HOME, extracted core, `klu bypass=1`, inputs 1.188, 0.3773 and 0.1164 V set from tt runs):
 
-| Deck | Input | Efficiency | Speaker power | Other |
-|---|---|---|---|---|
-| eff_20mw, three segments | 1.182 V | 89.77 % | 19.80 mW | least dead time 5.43 ns, rail bounce 83 mV |
-| eff_2mw, controller | 0.374 V | 72.38 % | 1.965 mW | 2 segments all through the window, gain -0.44 dB |
-| loss_0p2mw | 0.118 V | | 0.2055 mW (one segment) | stage loss 134.4 uW with one segment and 255.2 uW with three, ratio 52.7 % (limit 75 %) |
+| Figure | tt | ff_hot | ss_cold | ss_hot | Limit |
+|---|---|---|---|---|---|
+| eff_20mw efficiency, three segments | 89.80 % | 88.84 % | 90.53 % | 88.82 % | at least 80 % |
+| eff_20mw speaker power | 20.01 mW | 19.87 mW | 19.73 mW | 19.66 mW | 19.6 to 20.4 mW |
+| eff_20mw least dead time at the power gates | 5.42 ns | 5.11 ns | 5.89 ns | 7.34 ns | at least 4 ns |
+| eff_2mw efficiency, controller | 72.67 % | 67.67 % | 76.83 % | 72.78 % | at least 55 % |
+| eff_2mw speaker power | 2.002 mW | 2.010 mW | 1.993 mW | 1.976 mW | 1.96 to 2.04 mW |
+| eff_2mw least dead time at the power gates | 5.45 ns | 5.14 ns | 5.92 ns | 7.38 ns | at least 4 ns |
+| loss_0p2mw stage loss, one over three segments | 52.4 % | 50.0 % | LOSS_SS_COLD | 57.7 % | at most 75 % |
+| loss_0p2mw speaker power, one segment | 0.1999 mW | 0.1837 mW | POWER_SS_COLD | 0.1762 mW | 0.196 to 0.204 mW, open |
+| loop_polarity, switch node below mid-rail | 99.51 mV | 99.57 mV | 99.22 mV | 98.46 mV | 95 to 105 mV |
 
-The same decks at the other corners, from a `signoff run signoff/draseg.toml` that was stopped after its
-efficiency decks (extracted core, `klu bypass=1`, the inputs above): eff_20mw gave 88.8 % (ff_hot), 90.5 %
-(ss_cold) and 88.8 % (ss_hot) with 19.49 to 19.70 mW; eff_2mw gave 67.3 % (ff_hot) and 72.6 % (ss_hot)
-with 1.947 to 1.972 mW and two segments. Each deck's input is now set from its tt run (1.188, 0.3773 and
-0.1164 V). A few edges near the tone's peaks were crossed by the solver in one step of about 7 ns after a
-quiet stretch at the 50 ns step limit, which the dead-time measure read as an overlap of up to 4.2 ns.
-With a 2 ns limit the same edge in `eff_20mw` at ff_hot gives 5.12 ns, and the efficiency over 30 to
-110 us moves from 89.934 to 89.937 %, so the efficiency decks carry the 2 ns limit.
+eff_20mw holds three segments and eff_2mw two all through their windows, and the loss deck one and then
+three. With the energy stored off chip taken out, the supply current with no input is 0.143 mA at tt
+and 0.132 to 0.179 mA at the other corners (`signoff sim signoff/draseg.toml quiescent`, after that run).
+Rail bounce at 20 mW is 71 to 97 mV. A few edges near the tone's peaks were crossed by the solver in one
+step of about 7 ns after a quiet stretch at the 50 ns step limit, which the dead-time measure read as an
+overlap of up to 4.2 ns. With a 2 ns limit the same edge in `eff_20mw` at ff_hot gives 5.12 ns, and the
+efficiency over 30 to 110 us moves from 89.934 to 89.937 %, so the efficiency decks carry the 2 ns limit.
 
 The efficiency figures leave out body-diode reverse recovery and substrate injection during the dead
 time, because the kit's junctions carry no stored charge.
@@ -86,16 +91,28 @@ Every looser set also let the power gates cross their thresholds out of order (l
 at ff_hot), which the converged runs do not show. The decks use `klu bypass=1`, because `klu` alone
 stopped `loss_0p2mw` at tt on a timestep too small in a quiet phase.
 
+### CI time
+
+The clean run of `.ci/run` on commit 04f2af3, faults included, ran on an 8-core machine with one job a core.
+signoff starts the benches in the order of the locked rows, so the four 460 us loss decks waited about 35
+minutes for the efficiency decks. The whole-circuit runs took about 815 CPU-minutes in all (eff_20mw 154,
+eff_2mw 176, loss_0p2mw about 300 with 90 or more at ss_cold, loop_polarity with its 8 samples 127,
+quiescent 27). After 123 minutes the loss deck at ss_cold was still running, which is over the 120 minutes
+that CI is given and far over the 30-minute aim. The converged options do not fit that aim on 8 cores, nor
+the 2-core budget. `make check` now runs 1.5 jobs a core so that the loss decks start with the efficiency
+decks, which should bring a run near the 102 minutes that the CPU time sets on 8 cores; that has not been
+measured yet.
+
 ### Other results
 
 `doc/crossings.rst` holds the short benches at five crossings of supply, temperature and passives
 (`make crossings`, extracted core, SIGNOFF PASS with 17 of 17 rows). The threshold path's offset before
 trim has a sigma of 3.28 mV over 8 samples at tt, which needs trim codes from -2.95 to +1.98 steps at
 three sigma against the range of -4 to +3 (`thr_path`, schematic). The dead time across three segments
-over 8 mismatch samples at tt lies between 5.56 and 5.87 ns (`dead_time_spread`, schematic core). For a 100 mV
-input the switch node settles 96.7 to 105.7 mV below mid-rail over 8 mismatch samples at tt, a sigma of
-2.7 mV (`loop_polarity`, schematic integrator). The model and the logic's bench and flow are not built yet. Everything not met or not built is listed in
-`signoff/pending`.
+over 8 mismatch samples at tt lies between 5.56 and 5.87 ns (`dead_time_spread`, schematic core). For a 100 mV input the switch
+node settles 96.7 to 105.8 mV below mid-rail over 8 mismatch samples at tt, a sigma of 2.7 mV (`loop_polarity`
+in the clean run above). The model and the logic's bench and flow are not built yet. Everything not met or
+not built is listed in `signoff/pending`.
 
 ## Use
 
