@@ -55,8 +55,8 @@ an empty HOME, extracted core, `klu bypass=1`, inputs 1.188, 0.3773 and 0.1164 V
 | eff_2mw efficiency, controller | 72.67 % | 67.67 % | 76.83 % | 72.78 % | at least 55 % |
 | eff_2mw speaker power | 2.002 mW | 2.010 mW | 1.993 mW | 1.976 mW | 1.96 to 2.04 mW |
 | eff_2mw least dead time at the power gates | 5.45 ns | 5.14 ns | 5.92 ns | 7.38 ns | at least 4 ns |
-| loss_0p2mw stage loss, one over three segments | 52.4 % | 50.0 % | LOSS_SS_COLD | 57.7 % | at most 75 % |
-| loss_0p2mw speaker power, one segment | 0.1999 mW | 0.1837 mW | POWER_SS_COLD | 0.1762 mW | 0.196 to 0.204 mW, open |
+| loss_0p2mw stage loss, one over three segments | 52.4 % | 50.0 % | unfinished | 57.7 % | at most 75 % |
+| loss_0p2mw speaker power, one segment | 0.1999 mW | 0.1837 mW | unfinished | 0.1762 mW | 0.196 to 0.204 mW, open |
 | loop_polarity, switch node below mid-rail | 99.51 mV | 99.57 mV | 99.22 mV | 98.46 mV | 95 to 105 mV |
 
 eff_20mw holds three segments and eff_2mw two all through their windows, and the loss deck one and then
@@ -96,9 +96,11 @@ stopped `loss_0p2mw` at tt on a timestep too small in a quiet phase.
 The clean run of `.ci/run` on commit 04f2af3, faults included, ran on an 8-core machine with one job a core.
 signoff starts the benches in the order of the locked rows, so the four 460 us loss decks waited about 35
 minutes for the efficiency decks. The whole-circuit runs took about 815 CPU-minutes in all (eff_20mw 154,
-eff_2mw 176, loss_0p2mw about 300 with 90 or more at ss_cold, loop_polarity with its 8 samples 127,
-quiescent 27). After 123 minutes the loss deck at ss_cold was still running, which is over the 120 minutes
-that CI is given and far over the 30-minute aim. The converged options do not fit that aim on 8 cores, nor
+eff_2mw 176, loss_0p2mw about 300 with 100 or more at ss_cold, loop_polarity with its 8 samples 127,
+quiescent 27). After 135 minutes the loss deck at ss_cold was still running at about 100 CPU-minutes, and its
+output had slowed to about 27 time points a second against 140 for the loss deck at tt, so it may be
+crawling through a region of tiny steps. That is over the 120 minutes that CI is given and far over the
+30-minute aim. The converged options do not fit that aim on 8 cores, nor
 the 2-core budget. `make check` now runs 1.5 jobs a core so that the loss decks start with the efficiency
 decks, which should bring a run near the 102 minutes that the CPU time sets on 8 cores; that has not been
 measured yet.
