@@ -65,7 +65,8 @@ and 0.132 to 0.179 mA at the other corners (`signoff sim signoff/draseg.toml qui
 Rail bounce at 20 mW is 71 to 97 mV. A few edges near the tone's peaks were crossed by the solver in one
 step of about 7 ns after a quiet stretch at the 50 ns step limit, which the dead-time measure read as an
 overlap of up to 4.2 ns. With a 2 ns limit the same edge in `eff_20mw` at ff_hot gives 5.12 ns, and the
-efficiency over 30 to 110 us moves from 89.934 to 89.937 %, so the efficiency decks carry the 2 ns limit.
+efficiency over 30 to 110 us moves from 89.934 to 89.937 % (two `signoff sim` runs of that deck cut to
+110 us at ff_hot, one with each limit, extracted core), so the efficiency decks carry the 2 ns limit.
 
 The efficiency figures leave out body-diode reverse recovery and substrate injection during the dead
 time, because the kit's junctions carry no stored charge.
