@@ -14,8 +14,14 @@ $(COSIM): $(RTL)
 	cd build/cosim && ngspice vlnggen -- --top-module seg_ctrl_cosim -Wno-fatal $(abspath rtl/seg_ctrl_cosim.v) $(abspath rtl/seg_ctrl.sv)
 	test -f $(COSIM)
 
+# the whole-circuit decks take Magic's netlists with parallel fingers merged, so each device is
+# evaluated once
+PEX_CELLS := pwm_comparator nonoverlap seg_driver
+
 layout:
 	python3 layout/core.py
+	signoff extract signoff/draseg.toml $(PEX_CELLS)
+	for cell in $(PEX_CELLS); do python3 layout/merge_fingers.py build/extracted/$$cell.spice build/pex/$$cell.spice || exit 1; done
 
 # doc/core_layout.png, committed; needs the klayout module from PyPI
 layout-png: layout

@@ -1,4 +1,7 @@
-* solver options of the whole-circuit decks, chosen by make tolerance against a run at reltol 1e-4
+* solver options of the whole-circuit decks, chosen by make tolerance against tighter runs
 * A looser reltol let the power gates glitch through their thresholds and moved the stage loss.
 * Without bypass the loss deck at tt stopped at 173.75 us on a timestep too small.
-.option klu bypass=1
+* ngspice cuts trtol from 7 to 1 wherever an XSPICE device is present. xtrtol keeps 7, which halves
+* the time points of the efficiency decks; the decks that print a mean of small differences give
+* xtrtol=1 ahead of this file.
+.option klu bypass=1 xtrtol=7

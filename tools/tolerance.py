@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-"""Whole-circuit figures under each candidate set of solver options, against a converged reference.
+"""Whole-circuit figures under each candidate set of solver options, against a tighter set.
 
 Each candidate runs in its own copy of the project, with benches/solver.spice replaced, so that
-the runs share nothing. A candidate agrees when both figures lie within 0.5 point of the reference.
+the runs share nothing. A candidate agrees when every figure lies within its tolerance of the run
+under the set that it is held against.
 """
 import argparse
 import os
@@ -22,12 +23,14 @@ CANDIDATES = {
     "loose_charge": "klu bypass=1 abstol=1e-10 vntol=1e-5 chgtol=1e-13",
     "loose_reltol": "klu reltol=2e-3",
     "loose_all": "klu bypass=1 reltol=2e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-13",
+    # ngspice cuts trtol from 7 to 1 wherever an XSPICE device is present, unless xtrtol is given
+    "xtrtol": "klu bypass=1 xtrtol=7",
 }
 
-# the figure of least margin of each deck, at its corner of least margin
+# the decks of least margin, each at its corner of least margin, with each figure's tolerance
 RUNS = [
-    ("eff_2mw", "ff_hot", "efficiency_pct"),
-    ("loss_0p2mw", "ss_hot", "loss_ratio_pct"),
+    ("eff_2mw", "ff_hot", {"efficiency_pct": 0.5, "dead_time_ns_min": 0.25, "load_power_mw": 0.01}),
+    ("loss_0p2mw", "ss_hot", {"loss_ratio_pct": 0.5, "load_power_mw": 0.001}),
 ]
 AGREEMENT_POINTS = 0.5
 
@@ -46,10 +49,11 @@ def project_copy(folder, options):
     with open(os.path.join(folder, "benches", "solver.spice"), "w") as handle:
         handle.write(f".option {options}\n")
     os.makedirs(os.path.join(folder, "build"), exist_ok=True)
-    os.symlink(os.path.join(ROOT, "build", "cosim"), os.path.join(folder, "build", "cosim"))
+    for built in ("cosim", "gds", "pex"):
+        os.symlink(os.path.join(ROOT, "build", built), os.path.join(folder, "build", built))
 
 
-def run(folder, bench, corner, figure):
+def run(folder, bench, corner, figures):
     command = ["signoff", "sim", "signoff/draseg.toml", bench, "--corner", corner, "--out", f"build/{bench}"]
     process = subprocess.Popen(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     output = process.stdout.read()
@@ -57,7 +61,8 @@ def run(folder, bench, corner, figure):
     with open(os.path.join(folder, f"{bench}.log"), "w") as handle:
         handle.write(output)
     # a row that misses makes the command exit non-zero, so only a missing figure counts as a failed run
-    return figure_from_output(output, bench, corner, figure), usage.ru_utime + usage.ru_stime
+    values = {figure: figure_from_output(output, bench, corner, figure) for figure in figures}
+    return values, usage.ru_utime + usage.ru_stime
 
 
 def figure_from_output(output, bench, corner, figure):
@@ -71,42 +76,59 @@ def figure_from_output(output, bench, corner, figure):
         return None
 
 
-def agrees(value, reference):
-    return value is not None and reference is not None and abs(value - reference) <= AGREEMENT_POINTS
+def agrees(value, reference, tolerance=AGREEMENT_POINTS):
+    return value is not None and reference is not None and abs(value - reference) <= tolerance
+
+
+def table(names, figures, against):
+    """The comparison as a Markdown table, and whether any run gave no figure."""
+    header = ["Options"]
+    for bench, corner, tolerances in RUNS:
+        header += [f"{bench} {figure} at {corner}" for figure in tolerances] + [f"{bench} CPU s"]
+    lines = ["| " + " | ".join(header + [f"Agrees with `{CANDIDATES[against]}`"]) + " |",
+             "|" + "---|" * (len(header) + 1)]
+    failed = False
+    for name in names:
+        cells, every = [], True
+        for bench, _, tolerances in RUNS:
+            values, cpu = figures[(name, bench)]
+            reference = figures[(against, bench)][0]
+            for figure, tolerance in tolerances.items():
+                value = values[figure]
+                failed |= value is None
+                every &= agrees(value, reference[figure], tolerance)
+                cells.append("failed" if value is None else f"{value:.4g}")
+            cells.append(f"{cpu:.0f}")
+        verdict = "" if name == against else ("yes" if every else "no")
+        lines.append(f"| `{CANDIDATES[name]}` | " + " | ".join(cells) + f" | {verdict} |")
+    return "\n".join(lines) + "\n", failed
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("-j", type=int, default=4, help="runs at once")
     parser.add_argument("--out", default=os.path.join(ROOT, "build", "tolerance"))
+    parser.add_argument("--against", default=REFERENCE, choices=CANDIDATES, help="the tighter set")
+    parser.add_argument("candidates", nargs="*", help="sets to run beside the tighter one (default: all)")
     args = parser.parse_args(argv)
+    unknown = [name for name in args.candidates if name not in CANDIDATES]
+    if unknown:
+        parser.error(f"unknown candidate {', '.join(unknown)}; known: {', '.join(CANDIDATES)}")
+    names = [args.against] + [name for name in (args.candidates or CANDIDATES) if name != args.against]
 
     jobs = []
-    for name, options in CANDIDATES.items():
+    for name in names:
         folder = os.path.join(args.out, name)
-        project_copy(folder, options)
+        project_copy(folder, CANDIDATES[name])
         jobs += [(name, folder, *spec) for spec in RUNS]
     with ThreadPoolExecutor(args.j) as pool:
         results = list(pool.map(lambda job: (job[0], job[2], *run(*job[1:])), jobs))
-    figures = {(name, bench): (value, cpu) for name, bench, value, cpu in results}
+    figures = {(name, bench): (values, cpu) for name, bench, values, cpu in results}
 
-    lines = ["| Options | " + " | ".join(f"{bench} at {corner} | CPU s" for bench, corner, _ in RUNS) + " | Agrees |",
-             "|---|" + "---|---|" * len(RUNS) + "---|"]
-    failed = False
-    for name, options in CANDIDATES.items():
-        cells, every = [], True
-        for bench, _, _ in RUNS:
-            value, cpu = figures[(name, bench)]
-            reference = figures[(REFERENCE, bench)][0]
-            if value is None:
-                failed = True
-            every &= agrees(value, reference)
-            cells += ["failed" if value is None else f"{value:.2f}", f"{cpu:.0f}"]
-        lines.append(f"| `{options}` | " + " | ".join(cells) + f" | {'yes' if every else 'no'} |")
-    table = "\n".join(lines) + "\n"
+    text, failed = table(names, figures, args.against)
     with open(os.path.join(args.out, "table.md"), "w") as handle:
-        handle.write(table)
-    print(table)
+        handle.write(text)
+    print(text)
     return 1 if failed else 0
 
 
