@@ -15,13 +15,16 @@ $(COSIM): $(RTL)
 	test -f $(COSIM)
 
 # the whole-circuit decks take Magic's netlists with parallel fingers merged, so each device is
-# evaluated once
+# evaluated once; each drawn block's own configuration extracts it, because signoff/draseg.toml
+# names the merged netlists
 PEX_CELLS := pwm_comparator nonoverlap seg_driver
 
 layout:
 	python3 layout/core.py
-	signoff extract signoff/draseg.toml $(PEX_CELLS)
-	for cell in $(PEX_CELLS); do python3 layout/merge_fingers.py build/extracted/$$cell.spice build/pex/$$cell.spice || exit 1; done
+	for cell in $(PEX_CELLS); do \
+	  signoff extract signoff/$$cell.toml $$cell && \
+	  python3 layout/merge_fingers.py build/extracted/$$cell.spice build/pex/$$cell.spice || exit 1; \
+	done
 
 # doc/core_layout.png, committed; needs the klayout module from PyPI
 layout-png: layout
