@@ -2,11 +2,9 @@ loss_0p2mw: stage loss at 0.2 mW, one segment forced, then three in the same tra
 * amp lands on 0.2 mW in the one-segment window at tt: 0.118 V gave 0.2055 mW in signoff sim
 * signoff/draseg.toml loss_0p2mw --corner tt (extracted core, klu bypass=1)
 .param amp=0.1164 offset=0 mode1_v=0 mode0_v=1 mode1_at=230u
-* the loss ratio moves about 5 points at trtol 7, so this deck keeps the trtol of 1 that ngspice sets
-* for XSPICE devices; the first xtrtol given is the one taken
-.option xtrtol=1
 .include $ROOT/benches/harness.spice
-.tran 5n 460u 0 50n
+* At trtol 7 a 50 ns step limit let the mean of small differences drift, so the step is held to 2 ns.
+.tran 5n 460u 0 2n
 .control
 set num_threads=1
 set wr_singlescale

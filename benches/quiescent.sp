@@ -1,10 +1,9 @@
 quiescent: no input, controller in automatic mode
 .param amp=0 offset=0 mode1_v=0 mode0_v=0 mode1_at=1
-* the supply current moves 12 % at trtol 7, so this deck keeps the trtol of 1 that ngspice sets
-* for XSPICE devices; the first xtrtol given is the one taken
-.option xtrtol=1
 .include $ROOT/benches/harness.spice
-.tran 5n 60u 0 50n
+* At trtol 7 with a 50 ns step limit the supply current read 12 % high at tt; a 2 ns limit brings
+* it within 0.5 % of the run at trtol 1.
+.tran 5n 60u 0 2n
 .control
 set num_threads=1
 set wr_singlescale

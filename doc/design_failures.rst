@@ -153,3 +153,19 @@ Speaker power at 0.2 mW over the corners
    With the extracted core the one-segment window delivers 0.2055 mW at tt and 0.1839 mW at ss_hot for the
    same 0.118 V input (``loss_0p2mw``, default tolerances at ss_hot). The input is now set for 0.2 mW at tt,
    so the ss corners stay about 10 % under the 2 % window, and the row is listed in ``signoff/pending``.
+
+Whole configuration over the CI limit
+   The clean run of the whole configuration did not finish within 120 minutes on 8 cores, because its
+   whole-circuit runs took about 815 CPU-minutes. Two causes were found in a 14 us cut of ``eff_20mw`` at
+   tt (``signoff sim`` in a scratch copy, extracted core). Magic writes every drawn finger as a device of
+   its own, so each segment driver had 74 devices against 24 in its schematic and the comparator 50
+   against 14. And ngspice cuts the truncation-error tolerance trtol from 7 to 1 wherever an XSPICE
+   device is present (the controller's bridges), which gave about 1,700 time points a carrier period,
+   most of them at the switching edges. The cut took 138 CPU-seconds, 107 with the fingers of each device
+   merged (``layout/merge_fingers.py``) and 58 with trtol 7 on top. The whole-circuit decks now simulate
+   the merged netlists. The efficiency decks keep trtol 7 (``xtrtol``), because they agree with trtol 1
+   on ``eff_2mw`` at ff_hot (``make tolerance``, table in the README). The decks that print a mean of
+   small differences do not, and keep trtol 1. At trtol 7, ``loop_polarity`` at tt read 106.2 mV
+   against 99.3 mV, ``quiescent`` at tt 0.164 mA against 0.147 mA, and ``loss_0p2mw`` at ss_hot a
+   ratio of 52.8 %. ``loop_polarity`` now runs 45 us instead of 60, because its switch node lies within
+   0.2 mV of its 60 us level from 35 us on.
