@@ -2,8 +2,11 @@ loss_0p2mw: stage loss at 0.2 mW, one segment forced, then three in the same tra
 * amp lands on 0.2 mW in the one-segment window at tt: 0.118 V gave 0.2055 mW in signoff sim
 * signoff/draseg.toml loss_0p2mw --corner tt (extracted core, klu bypass=1)
 .param amp=0.1164 offset=0 mode1_v=0 mode0_v=1 mode1_at=230u
+* At trtol 7 the ratio read 0.8 point under trtol 1 at ss_hot, so this deck keeps the trtol of 1 that
+* ngspice sets for XSPICE devices; the first xtrtol given is the one taken. At trtol 1 with a 50 ns
+* step limit the deck stopped at ss_hot on a timestep too small, so the step is held to 2 ns.
+.option xtrtol=1
 .include $ROOT/benches/harness.spice
-* At trtol 7 a 50 ns step limit let the mean of small differences drift, so the step is held to 2 ns.
 .tran 5n 460u 0 2n
 .control
 set num_threads=1
