@@ -163,9 +163,19 @@ Whole configuration over the CI limit
    device is present (the controller's bridges), which gave about 1,700 time points a carrier period,
    most of them at the switching edges. The cut took 138 CPU-seconds, 107 with the fingers of each device
    merged (``layout/merge_fingers.py``) and 58 with trtol 7 on top. The whole-circuit decks now simulate
-   the merged netlists. The efficiency decks keep trtol 7 (``xtrtol``), because they agree with trtol 1
-   on ``eff_2mw`` at ff_hot (``make tolerance``, table in the README). The decks that print a mean of
-   small differences do not, and keep trtol 1. At trtol 7, ``loop_polarity`` at tt read 106.2 mV
-   against 99.3 mV, ``quiescent`` at tt 0.164 mA against 0.147 mA, and ``loss_0p2mw`` at ss_hot a
-   ratio of 52.8 %. ``loop_polarity`` now runs 45 us instead of 60, because its switch node lies within
-   0.2 mV of its 60 us level from 35 us on.
+   the merged netlists, and every deck but the loss deck runs at trtol 7 (``xtrtol``).
+
+Means drifted at trtol 7 with long steps
+   At trtol 7 the decks that had kept the 50 ns step limit moved: ``loop_polarity`` at tt read 106.2 mV
+   against 99.3 mV at trtol 1, ``quiescent`` at tt 0.164 mA against 0.147 mA, and ``loss_0p2mw`` at
+   ss_hot a ratio of 52.8 % against 57.7 % (``signoff sim``, extracted core). Every whole-circuit deck
+   now limits its step to 2 ns, as the efficiency decks already did, which gives 98.7 mV and 0.147 mA.
+   The loss ratio at ss_hot still read 56.9 % at trtol 7 against 57.7 % at trtol 1 with the same 2 ns
+   limit, more than the 0.5 point that a solver option may move a figure, so the loss deck keeps trtol 1.
+
+Loss deck stopped on a timestep too small with merged fingers
+   At trtol 1 and the 50 ns step limit, ``loss_0p2mw`` at ss_hot on the merged netlists stopped at
+   55.25 us on a timestep too small, at a body node of a delay-line load in the non-overlap generator
+   (``make tolerance``). The loss deck now limits its step to 2 ns, and the same corner finishes with a
+   ratio of 57.68 %, against 57.7 % before the merge at 50 ns (clean run of the whole configuration on
+   commit 04f2af3).

@@ -234,7 +234,7 @@ with a failing case. No limit was eased.
      - ``make tolerance`` (tables in the README): ``klu`` and ``klu bypass=1`` agree with reltol 1e-4
        within 0.01 point on both figures. ``klu bypass=1`` is used, because ``klu`` alone stopped the
        loss deck at tt on a timestep too small, and the efficiency decks add a 2 ns step limit so that
-       no switching edge is crossed in one step. The efficiency decks keep trtol at 7 where ngspice
-       would cut it to 1 for the XSPICE devices, because ``eff_2mw`` at ff_hot agrees with trtol 1
-       (efficiency within 0.5 point, dead time within 0.25 ns). The loss, quiescent and loop decks
-       keep trtol 1, because their figures moved at 7.
+       no switching edge is crossed in one step. Every whole-circuit deck now has that 2 ns limit and
+       keeps trtol at 7 where ngspice would cut it to 1 for the XSPICE devices, because ``eff_2mw`` at
+       ff_hot agrees with trtol 1 (efficiency within 0.5 point, dead time within 0.25 ns). The loss
+       deck keeps trtol 1, because its ratio at ss_hot moved 0.8 point at 7.

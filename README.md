@@ -30,7 +30,9 @@ threshold of the present segment count.
 ## Results
 
 The comparator, the non-overlap generator and the segment drivers are drawn (`layout/core.py`) and every
-whole-circuit deck simulates them from their extracted layouts (capacitance only). Every other block is
+whole-circuit deck simulates them from their extracted layouts (capacitance only), with the parallel
+fingers that Magic writes as separate devices merged into multi-finger devices (`layout/merge_fingers.py`,
+run by `make layout` on the netlists of `signoff extract`). Every other block is
 simulated from its schematic. Every supply and return reaches the chip through a package pin of 1.5 nH and
 0.1 ohm, and the chip carries damped MIM decoupling (`cells/decap.spice`).
 
@@ -44,40 +46,50 @@ The drawn blocks, each from `signoff run signoff/NAME.toml` (extracted layout, t
 | nonoverlap | 53.6 x 39.0 um | dead time at the power gates, 4 to 8 ns | 4.19 ns (ff_hot at -40 C), 7.68 ns (ss_hot) | DRC, LVS and both rows met |
 | seg_driver | 42.5 x 31.2 um | gate edge, at most 1 ns | 0.64 ns (ss_hot) | SIGNOFF PASS |
 
-Whole-circuit figures from the clean run of the whole configuration on commit 04f2af3 (`.ci/run` with
-an empty HOME, extracted core, `klu bypass=1`, inputs 1.188, 0.3773 and 0.1164 V set from tt runs):
+Whole-circuit figures from the clean run of the whole configuration on commit 039a0ca (`.ci/run` with
+an empty HOME, extracted core with merged fingers, options as under "Solver options", inputs 1.188,
+0.3773 and 0.1164 V set from tt runs):
 
 | Figure | tt | ff_hot | ss_cold | ss_hot | Limit |
 |---|---|---|---|---|---|
-| eff_20mw efficiency, three segments | 89.80 % | 88.84 % | 90.53 % | 88.82 % | at least 80 % |
-| eff_20mw speaker power | 20.01 mW | 19.87 mW | 19.73 mW | 19.66 mW | 19.6 to 20.4 mW |
-| eff_20mw least dead time at the power gates | 5.42 ns | 5.11 ns | 5.89 ns | 7.34 ns | at least 4 ns |
-| eff_2mw efficiency, controller | 72.67 % | 67.67 % | 76.83 % | 72.78 % | at least 55 % |
-| eff_2mw speaker power | 2.002 mW | 2.010 mW | 1.993 mW | 1.976 mW | 1.96 to 2.04 mW |
-| eff_2mw least dead time at the power gates | 5.45 ns | 5.14 ns | 5.92 ns | 7.38 ns | at least 4 ns |
-| loss_0p2mw stage loss, one over three segments | 52.4 % | 50.0 % | unfinished | 57.7 % | at most 75 % |
-| loss_0p2mw speaker power, one segment | 0.1999 mW | 0.1837 mW | unfinished | 0.1762 mW | 0.196 to 0.204 mW, open |
-| loop_polarity, switch node below mid-rail | 99.51 mV | 99.57 mV | 99.22 mV | 98.46 mV | 95 to 105 mV |
+| eff_20mw efficiency, three segments | 89.73 % | 88.78 % | 90.50 % | 88.77 % | at least 80 % |
+| eff_20mw speaker power | 19.79 mW | 19.86 mW | 19.71 mW | 19.65 mW | 19.6 to 20.4 mW |
+| eff_20mw least dead time at the power gates | 5.35 ns | 5.03 ns | 5.84 ns | 7.26 ns | at least 4 ns |
+| eff_2mw efficiency, controller | 72.50 % | 67.50 % | 76.68 % | 72.60 % | at least 55 % |
+| eff_2mw speaker power | 1.998 mW | 2.006 mW | 1.989 mW | 1.976 mW | 1.96 to 2.04 mW |
+| eff_2mw least dead time at the power gates | 5.38 ns | 5.04 ns | 5.85 ns | 7.27 ns | at least 4 ns |
+| loss_0p2mw stage loss, one over three segments | 52.32 % | 50.03 % | unfinished | 57.68 % | at most 75 % |
+| loss_0p2mw speaker power, one segment | 0.1813 mW | 0.1835 mW | unfinished | 0.1759 mW | 0.196 to 0.204 mW, open |
+| loop_polarity, switch node below mid-rail | 98.69 mV | 98.84 mV | 98.64 mV | 98.67 mV | 95 to 105 mV |
+| quiescent, supply current with no input | 0.147 mA | 0.179 mA | 0.133 mA | 0.162 mA | |
 
-eff_20mw holds three segments and eff_2mw two all through their windows, and the loss deck one and then
-three. With the energy stored off chip taken out, the supply current with no input is 0.143 mA at tt
-and 0.132 to 0.179 mA at the other corners (`signoff sim signoff/draseg.toml quiescent`, after that run).
-Rail bounce at 20 mW is 71 to 97 mV. A few edges near the tone's peaks were crossed by the solver in one
+eff_20mw holds three segments and eff_2mw two all through their windows, the loss deck one and then
+three, and quiescent one. The quiescent figure leaves out the energy stored off chip. Rail bounce at 20 mW
+is 72 to 99 mV. A few edges near the tone's peaks were crossed by the solver in one
 step of about 7 ns after a quiet stretch at the 50 ns step limit, which the dead-time measure read as an
 overlap of up to 4.2 ns. With a 2 ns limit the same edge in `eff_20mw` at ff_hot gives 5.12 ns, and the
 efficiency over 30 to 110 us moves from 89.934 to 89.937 % (two `signoff sim` runs of that deck cut to
 110 us at ff_hot, one with each limit, extracted core), so the efficiency decks carry the 2 ns limit.
+
+The 0.2 mW input was set from a tt run at the 50 ns step limit, which gave 0.1999 mW. With the 2 ns limit
+the tt deck gives 0.1813 mW, within 0.14 dB of ff_hot and ss_hot, so the earlier spread between tt and
+the other corners came mostly from that step limit. An input set from the 2 ns run (0.1223 V) would give
+about 0.194 mW at ss_hot by scaling, under the 0.196 mW floor; that has not been run.
 
 The efficiency figures leave out body-diode reverse recovery and substrate injection during the dead
 time, because the kit's junctions carry no stored charge.
 
 ### Solver options
 
-`make tolerance` (`tools/tolerance.py`) runs the two decks of least margin under each candidate set of
-options, each in its own copy of the project, against a converged run at reltol 1e-4. The figures below
-are from those runs on the schematic core with package pins (the reference and the default set were run
-again with a longer limit after the first pass timed out at 30 minutes). CPU times were taken on a loaded
-machine.
+The whole-circuit decks use KLU with device bypass and limit the step to 2 ns (`benches/solver.spice`).
+ngspice cuts the truncation-error tolerance trtol from 7 to 1 wherever an XSPICE device is present, here
+the controller's bridges. The decks keep 7 (`xtrtol=7`), which halves their time points, except the loss
+deck, which keeps 1.
+
+`make tolerance` (`tools/tolerance.py`) runs the two decks of least margin under candidate sets of
+options, each in its own copy of the project, against a tighter set. The first comparison ran on the
+schematic core with package pins, against reltol 1e-4. CPU times were taken
+on a loaded machine.
 
 | Options | eff_2mw at ff_hot | CPU min | loss ratio at ss_hot | CPU min | Agrees within 0.5 point |
 |---|---|---|---|---|---|
@@ -89,22 +101,42 @@ machine.
 | `klu bypass=1 reltol=2e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-13` | 67.22 % | 7 | 54.45 % | 7 | no |
 
 Every looser set also let the power gates cross their thresholds out of order (least dead time -8 to -13 ns
-at ff_hot), which the converged runs do not show. The decks use `klu bypass=1`, because `klu` alone
-stopped `loss_0p2mw` at tt on a timestep too small in a quiet phase.
+at ff_hot), which the converged runs do not show. `klu` alone stopped `loss_0p2mw` at tt on a timestep too
+small in a quiet phase, so the decks use `klu bypass=1`.
+
+The second comparison ran on the extracted core with merged fingers, against trtol 1
+(`python3 tools/tolerance.py --against bypass xtrtol`, with the loss deck's step limit then at 50 ns). The
+efficiency deck agrees within 0.23 point, 0.10 ns of dead time and 0.004 mW. The loss deck at trtol 1
+stopped at 55.25 us on a timestep too small.
+
+| Options | eff_2mw at ff_hot | dead time | speaker power | CPU min | loss ratio at ss_hot | CPU min |
+|---|---|---|---|---|---|---|
+| `klu bypass=1` (trtol 1) | 67.72 % | 5.138 ns | 2.010 mW | 31 | stopped | 44 |
+| `klu bypass=1 xtrtol=7` | 67.50 % | 5.037 ns | 2.006 mW | 16 | 52.82 % | 7 |
+
+With the 2 ns limit in the loss deck (`signoff sim signoff/draseg.toml loss_0p2mw`, extracted core), trtol
+1 and 7 give these figures. The ratio moves up to 0.82 point, more than 0.5, so the loss deck keeps trtol 1.
+
+| Loss deck, 2 ns step | ratio at tt | speaker power at tt | ratio at ss_hot | speaker power at ss_hot | CPU min a run |
+|---|---|---|---|---|---|
+| trtol 1 | 52.32 % | 0.1813 mW | 57.68 % | 0.1759 mW | 41 to 44 |
+| trtol 7 | 51.69 % | 0.1804 mW | 56.86 % | 0.1765 mW | 22 |
+
+At trtol 7 with the 50 ns limit, `loop_polarity` at tt read 106.2 mV and `quiescent` at tt 0.164 mA, against
+99.3 mV and 0.147 mA at trtol 1. With the 2 ns limit they read 98.7 mV and 0.147 mA (`signoff sim`, extracted
+core), so every whole-circuit deck carries that limit.
 
 ### CI time
 
-The clean run of `.ci/run` on commit 04f2af3, faults included, ran on an 8-core machine with one job a core.
-signoff starts the benches in the order of the locked rows, so the four 460 us loss decks waited about 35
-minutes for the efficiency decks. The whole-circuit runs took about 815 CPU-minutes in all (eff_20mw 154,
-eff_2mw 176, loss_0p2mw about 300 with 100 or more at ss_cold, loop_polarity with its 8 samples 127,
-quiescent 27). After 135 minutes the loss deck at ss_cold was still running at about 100 CPU-minutes, and its
-output had slowed to about 27 time points a second against 140 for the loss deck at tt, so it may be
-crawling through a region of tiny steps. That is over the 120 minutes that CI is given and far over the
-30-minute aim. The converged options do not fit that aim on 8 cores, nor
-the 2-core budget. `make check` now runs 1.5 jobs a core so that the loss decks start with the efficiency
-decks, which should bring a run near the 102 minutes that the CPU time sets on 8 cores; that has not been
-measured yet.
+The clean run of `.ci/run` on commit 039a0ca, faults included, on an 8-core machine with 1.5 jobs a core,
+had not ended after 96 minutes, when the loss deck at ss_cold was still running at 86 CPU-minutes. Every
+other whole-circuit run had ended by then, after about 280 CPU-minutes: eff_20mw 50, eff_2mw 62,
+loss_0p2mw at the other three corners about 45 each, loop_polarity with its 8 samples 23 and quiescent
+10. The loss deck at ss_cold, the longest run, sets the length of the whole. That is over the 30-minute
+aim and over the 200 CPU-minutes that would fit 2 cores, and whether the whole run ends inside the 120
+minutes that CI is given was not seen. The loss deck keeps
+trtol 1 because its ratio moves 0.8 point at trtol 7 (see above), and the earlier clean run on commit
+04f2af3 took over 135 minutes before the fingers were merged and trtol 7 was kept.
 
 ### Other results
 
@@ -113,7 +145,7 @@ measured yet.
 trim has a sigma of 3.28 mV over 8 samples at tt, which needs trim codes from -2.95 to +1.98 steps at
 three sigma against the range of -4 to +3 (`thr_path`, schematic). The dead time across three segments
 over 8 mismatch samples at tt lies between 5.56 and 5.87 ns (`dead_time_spread`, schematic core). For a 100 mV input the switch
-node settles 96.7 to 105.8 mV below mid-rail over 8 mismatch samples at tt, a sigma of 2.7 mV (`loop_polarity`
+node settles 96.2 to 105.5 mV below mid-rail over 8 mismatch samples at tt, a sigma of 2.7 mV (`loop_polarity`
 in the clean run above). The model and the logic's bench and flow are not built yet. Everything not met or
 not built is listed in `signoff/pending`.
 
@@ -122,7 +154,7 @@ not built is listed in `signoff/pending`.
 | Command | What it does |
 |---|---|
 | `make run-tt` | builds the controller and runs the whole circuit at tt with the controller active (`eff_2mw`); prints efficiency, gain, switching frequency and segment count |
-| `make layout` | draws the core into `build/gds/` (`make layout-png` renders `doc/core_layout.png`) |
+| `make layout` | draws the core into `build/gds/` and writes its merged extracted netlists into `build/pex/` (`make layout-png` renders `doc/core_layout.png`) |
 | `make check` | runs the tests (`python3 -m pytest -q tests`) and then `signoff run` on every configuration in `signoff/` |
 | `make tolerance` | compares the whole-circuit solver options against a converged run, outside CI |
 | `make crossings` | runs the short benches at the crossings, outside CI |
@@ -161,8 +193,8 @@ Other tools: ngspice 45 with XSPICE `d_cosim` and its `vlnggen` script, Verilato
 | `benches/` | ngspice decks, the board and supply files, and `measure.py` for the whole-circuit figures |
 | `tables/` | gm/ID and gate-delay tables of the g5v0d10v5 devices, generated by `tools/gmid_tables.py` |
 | `signoff/` | the sign-off configurations, the copies of the locked limits and the pending list |
-| `layout/` | `core.py`, the gdstk script of the drawn core |
+| `layout/` | `core.py`, the gdstk script of the drawn core, and `merge_fingers.py` for its extracted netlists |
 | `crossings/` | the configuration of the crossings |
 | `tools/` | table, tolerance and layout-picture scripts |
 | `doc/` | design review and design failures |
-| `tests/` | tests of the measurement code, and the planted faults in `tests/faults/` |
+| `tests/` | tests of the measurement code, the finger merge and the tolerance table, and the planted faults in `tests/faults/` |
