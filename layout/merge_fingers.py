@@ -37,8 +37,8 @@ def parse_device(line):
     except ValueError:
         raise NetlistError(f"a device has a value that is not a number: {line}") from None
     drain, gate, source, body, model = nets
-    return {"name": fields[0], "drain": drain, "gate": gate, "source": source, "body": body,
-            "model": model, "params": values}
+    return {"drain": drain, "gate": gate, "source": source, "body": body, "model": model,
+            "params": values}
 
 
 def group_key(device):
@@ -74,14 +74,13 @@ def merge(text):
     if not any(line.lower().startswith(".ends") for line in lines):
         raise NetlistError("no .ends in the netlist")
 
-    groups, order, out = {}, [], []
+    groups, out = {}, []
     for line in lines:
         if re.match(r"[xXmM]", line):
             device = parse_device(line)
             key = group_key(device)
             if key not in groups:
                 groups[key] = []
-                order.append(key)
                 out.append(key)
             groups[key].append(device)
         elif line.strip().startswith("+"):
@@ -91,7 +90,7 @@ def merge(text):
     if not groups:
         raise NetlistError("no device in the netlist")
 
-    names = {key: f"X{index}" for index, key in enumerate(order)}
+    names = {key: f"X{index}" for index, key in enumerate(groups)}
     out.insert(1, "* parallel fingers merged by layout/merge_fingers.py")
     return "\n".join(merged_line(names[item], groups[item]) if isinstance(item, tuple) else item
                      for item in out) + "\n"
