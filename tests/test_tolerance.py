@@ -67,3 +67,9 @@ def test_table_marks_a_missing_figure_as_failed():
     assert failed
     assert verdict(text, "klu bypass=1 xtrtol=7") == "no"
     assert "failed" in text
+
+
+def test_a_deck_loses_its_own_xtrtol_and_keeps_every_other_line():
+    deck = "loss: title\n.param amp=0.1\n.option xtrtol=1\n.option klu\n.include solver.spice\n"
+    assert tolerance.without_deck_xtrtol(deck) == "loss: title\n.param amp=0.1\n.option klu\n.include solver.spice\n"
+    assert tolerance.without_deck_xtrtol(".OPTION XTRTOL=3\n* xtrtol=1 in a comment\n") == "* xtrtol=1 in a comment\n"

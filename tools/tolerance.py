@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Whole-circuit figures under each candidate set of solver options, against a tighter set.
 
-Each candidate runs in its own copy of the project, with benches/solver.spice replaced, so that
-the runs share nothing. A candidate agrees when every figure lies within its tolerance of the run
+Each candidate runs in its own copy of the project, with benches/solver.spice replaced and no deck
+keeping an xtrtol of its own, so that the runs share nothing. A candidate agrees when every figure lies within its tolerance of the run
 under the set that it is held against.
 """
 import argparse
@@ -35,6 +35,13 @@ RUNS = [
 AGREEMENT_POINTS = 0.5
 
 
+def without_deck_xtrtol(text):
+    """A deck with its own xtrtol removed; ngspice takes the first xtrtol given, so a deck's own
+    would override the candidate's."""
+    return "".join(line for line in text.splitlines(keepends=True)
+                   if not re.match(r"\.option\s+xtrtol=", line, re.I))
+
+
 def project_copy(folder, options):
     if os.path.exists(folder):
         shutil.rmtree(folder)
@@ -46,6 +53,11 @@ def project_copy(folder, options):
         target = os.path.join(folder, name)
         os.makedirs(os.path.dirname(target), exist_ok=True)
         shutil.copy2(os.path.join(ROOT, name), target)
+        if name.startswith("benches/") and name.endswith(".sp"):
+            with open(target) as handle:
+                deck = handle.read()
+            with open(target, "w") as handle:
+                handle.write(without_deck_xtrtol(deck))
     with open(os.path.join(folder, "benches", "solver.spice"), "w") as handle:
         handle.write(f".option {options}\n")
     os.makedirs(os.path.join(folder, "build"), exist_ok=True)

@@ -87,7 +87,8 @@ the controller's bridges. The decks keep 7 (`xtrtol=7`), which halves their time
 deck, which keeps 1.
 
 `make tolerance` (`tools/tolerance.py`) runs the two decks of least margin under candidate sets of
-options, each in its own copy of the project, against a tighter set. The first comparison ran on the
+options, each in its own copy of the project with the loss deck's own xtrtol removed, against a tighter
+set. The first comparison ran on the
 schematic core with package pins, against reltol 1e-4. CPU times were taken
 on a loaded machine.
 
