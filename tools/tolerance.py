@@ -2,8 +2,8 @@
 """Whole-circuit figures under each candidate set of solver options, against a tighter set.
 
 Each candidate runs in its own copy of the project, with benches/solver.spice replaced and no deck
-keeping an xtrtol of its own, so that the runs share nothing. A candidate agrees when every figure lies within its tolerance of the run
-under the set that it is held against.
+keeping an xtrtol of its own, so that the runs share nothing. A candidate agrees when every figure
+lies within its tolerance of the run under the set that it is held against.
 """
 import argparse
 import os
