@@ -43,9 +43,9 @@ run-tt: all
 tolerance: all
 	python3 tools/tolerance.py -j 5
 
-# Jobs run ahead of the cores, so that the 460 us loss decks start with the efficiency decks
-# instead of after them.
-JOBS ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
+# One job a core: the loss bench, first in the configuration, runs its two halves at once, so its
+# four corners alone start eight ngspice runs.
+JOBS ?= $(shell nproc)
 
 # signoff exits 0 on PASS and OPEN, non-zero on FAIL and ERROR
 check: test

@@ -1,13 +1,16 @@
-loss_0p2mw: stage loss at 0.2 mW, one segment forced, then three in the same transient
-* amp lands on 0.2 mW in the one-segment window at tt: 0.118 V gave 0.2055 mW in signoff sim
-* signoff/draseg.toml loss_0p2mw --corner tt (extracted core, klu bypass=1)
-.param amp=0.1164 offset=0 mode1_v=0 mode0_v=1 mode1_at=230u
+loss_0p2mw: one half of the stage-loss measure at 0.2 mW, one segment forced as written
+* benches/loss_0p2mw.py runs this deck twice at once, as written (one segment) and with mode1_v=1
+* (three segments); d_cosim keeps its state across reset, so each half is a fresh ngspice run.
+* amp lands on 0.2 mW in the one-segment window at tt: 0.1164 V gave 0.1813 mW in the clean run of
+* commit 039a0ca (extracted core, trtol 1, 2 ns step), and power goes with the square of amp
+.param amp=0.1223 offset=0 mode1_v=0 mode0_v=1 mode1_at=1
 * At trtol 7 the ratio read 0.8 point under trtol 1 at ss_hot, so this deck keeps the trtol of 1 that
 * ngspice sets for XSPICE devices; the first xtrtol given is the one taken. At trtol 1 with a 50 ns
 * step limit the deck stopped at ss_hot on a timestep too small, so the step is held to 2 ns.
 .option xtrtol=1
 .include $ROOT/benches/harness.spice
-.tran 5n 460u 0 2n
+* 30 us to settle, then two whole periods of the 10 kHz tone
+.tran 5n 230u 0 2n
 .control
 set num_threads=1
 set wr_singlescale

@@ -222,6 +222,7 @@ def main(argv=None):
     parser.add_argument("--stop", type=float, required=True)
     parser.add_argument("--three-start", type=float, help="stage_loss: window of the three-segment half")
     parser.add_argument("--three-stop", type=float)
+    parser.add_argument("--three-dir", help="stage_loss: folder of the three-segment half's table, if it is a run of its own")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--segments", action="store_true", help="also print the segment count in the window")
     parser.add_argument("--dead-time", action="store_true", help="also print the least dead time at the power gates")
@@ -241,10 +242,12 @@ def main(argv=None):
         elif args.figure == "stage_loss":
             if args.three_start is None or args.three_stop is None:
                 raise MeasureError("stage_loss needs --three-start and --three-stop")
-            table = read_table(path, ["time", "sw", "spk", "i_l", "p_pvdd"] + SEGMENT_COLUMNS)
+            columns = ["time", "sw", "spk", "i_l", "p_pvdd"] + SEGMENT_COLUMNS
+            table = read_table(path, columns)
+            three = read_table(os.path.join(args.three_dir, "wave.dat"), columns) if args.three_dir else table
             t = table["time"]
             loss_one = stage_loss(table, args.start, args.stop)
-            loss_three = stage_loss(table, args.three_start, args.three_stop)
+            loss_three = stage_loss(three, args.three_start, args.three_stop)
             if loss_one <= 0 or loss_three <= 0:
                 raise MeasureError(f"stage losses {loss_one:g} and {loss_three:g} W are not positive")
             figures = {
@@ -252,10 +255,10 @@ def main(argv=None):
                 "stage_loss_one_uw": 1e6 * loss_one,
                 "stage_loss_three_uw": 1e6 * loss_three,
                 "load_power_mw": 1e3 * mean(t, table["spk"] ** 2 / SPEAKER_OHM, args.start, args.stop),
-                "load_power_three_mw": 1e3 * mean(t, table["spk"] ** 2 / SPEAKER_OHM, args.three_start, args.three_stop),
+                "load_power_three_mw": 1e3 * mean(three["time"], three["spk"] ** 2 / SPEAKER_OHM, args.three_start, args.three_stop),
             }
             figures.update(segment_figures(table, vcore, args.start, args.stop, "segments_one"))
-            figures.update(segment_figures(table, vcore, args.three_start, args.three_stop, "segments_three"))
+            figures.update(segment_figures(three, vcore, args.three_start, args.three_stop, "segments_three"))
         else:
             table = read_table(path, QUIESCENT_COLUMNS + SEGMENT_COLUMNS)
             figures = quiescent_figures(table, args.start, args.stop, vdd, vcore)

@@ -173,11 +173,14 @@ with a failing case. No limit was eased.
      - high
      - ``loss_0p2mw`` ran its three-segment half after ``alterparam`` and ``reset``. d_cosim keeps its
        state across ``reset``, so the enables read 110 and the binding ratio was one segment over two.
-     - One transient of 460 us. mode1 rises at 230 us, so the first window (30 to 230 us) has one
-       segment and the second (260 to 460 us) three. No deck that holds d_cosim is rerun.
+     - Two fresh ngspice runs of 230 us at once (``benches/loss_0p2mw.py``, a command bench), one with
+       one segment forced and one with three, each measured over 30 to 230 us. No deck that holds
+       d_cosim is rerun. (A single transient of 460 us with mode1 rising at 230 us did the same at
+       twice the length of the longest run.)
      - ``loss_0p2mw`` prints the lowest and highest count in each window; rows
        ``segments_loss_one`` and ``segments_loss_three``; ``tests/test_measure.py`` reads the windows
-       in both orders.
+       and the two runs in both orders; ``tests/test_loss_command.py`` checks how each half's deck is
+       made and that a failed half fails the bench.
    * - F2
      - high
      - Every bench tied pvss and avss to the ideal ground with the 1 uF at the pin, so the bounce of

@@ -287,6 +287,39 @@ def test_loss_ratio_without_its_second_window_fails(tmp_path, monkeypatch):
     assert measure.main(["stage_loss", "--start", "30e-6", "--stop", "230e-6", "--dir", str(tmp_path)]) == 1
 
 
+def half_table(supply, count):
+    table = loss_table(supply, supply, counts=(count, count))
+    return {name: column[table["time"] <= 232e-6] for name, column in table.items()}
+
+
+HALF_WINDOWS = ["--start", "30e-6", "--stop", "230e-6", "--three-start", "30e-6", "--three-stop", "230e-6"]
+
+
+@pytest.mark.parametrize("one, three", [(0.3e-3, 0.5e-3), (0.5e-3, 0.3e-3)])
+def test_loss_ratio_of_two_runs_puts_the_first_over_the_second(tmp_path, monkeypatch, capsys, one, three):
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    monkeypatch.setenv("SIGNOFF_VCORE", "1.8")
+    os.makedirs(tmp_path / "one")
+    os.makedirs(tmp_path / "three")
+    write_table(str(tmp_path / "one" / "wave.dat"), half_table(one, 1))
+    write_table(str(tmp_path / "three" / "wave.dat"), half_table(three, 3))
+    assert measure.main(["stage_loss", *HALF_WINDOWS, "--dir", str(tmp_path / "one"),
+                         "--three-dir", str(tmp_path / "three")]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    # stage loss is supply power less 1 V times 0.1 mA
+    assert float(printed["loss_ratio_pct"]) == pytest.approx(100 * (one - 1e-4) / (three - 1e-4), rel=1e-6)
+    assert (printed["segments_one_max"], printed["segments_three_min"]) == ("1", "3")
+
+
+def test_loss_ratio_without_the_second_run_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    monkeypatch.setenv("SIGNOFF_VCORE", "1.8")
+    os.makedirs(tmp_path / "one")
+    write_table(str(tmp_path / "one" / "wave.dat"), half_table(0.3e-3, 1))
+    assert measure.main(["stage_loss", *HALF_WINDOWS, "--dir", str(tmp_path / "one"),
+                         "--three-dir", str(tmp_path / "three")]) == 1
+
+
 def test_command_fails_without_its_corner(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     write_table(str(tmp_path / "wave.dat"), synthetic_stage())
