@@ -179,3 +179,17 @@ Loss deck stopped on a timestep too small with merged fingers
    (``make tolerance``). The loss deck now limits its step to 2 ns, and the same corner finishes with a
    ratio of 57.68 %, against 57.7 % before the merge at 50 ns (clean run of the whole configuration on
    commit 04f2af3).
+
+Loss deck stopped at a co-simulation event at trtol 3
+   With the deck's trtol at 3, ``loss_0p2mw`` at ss_hot stopped at 364.25 us on a timestep too small at
+   the midpoint of the pvss package pin, 2 ns after a clock edge, where d_cosim repeated the message that
+   the analog time had not passed its own (``signoff sim`` in a copy of the project, extracted core). The
+   same run at trtol 1 and 2 finishes. The loss bench keeps trtol 1, because trtol 2 moved the speaker
+   power at ss_hot by more than its tolerance.
+
+Loss bench started after the efficiency decks
+   With its two halves in one 460 us run, the loss deck at ss_cold set the length of the whole
+   configuration, which took 104 minutes on 8 cores at landing. The halves now run as two fresh runs at
+   once. signoff starts benches in the order of their names, so they still begin after the efficiency
+   decks, and the whole run took 61 minutes.
+

@@ -240,4 +240,5 @@ with a failing case. No limit was eased.
        no switching edge is crossed in one step. Every whole-circuit deck now has that 2 ns limit and
        keeps trtol at 7 where ngspice would cut it to 1 for the XSPICE devices, because ``eff_2mw`` at
        ff_hot agrees with trtol 1 (efficiency within 0.5 point, dead time within 0.25 ns). The loss
-       deck keeps trtol 1, because its ratio at ss_hot moved 0.8 point at 7.
+       deck keeps trtol 1, because its ratio at ss_hot moved 0.8 point at 7, its speaker power at
+       ss_hot 0.00105 mW at 2, and at 3 it stopped at ss_hot on a timestep too small.

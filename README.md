@@ -43,12 +43,12 @@ The drawn blocks, each from `signoff run signoff/NAME.toml` (extracted layout, t
 | Block | Size | Row | Worst (corner) | Verdict |
 |---|---|---|---|---|
 | pwm_comparator | 48.7 x 16.6 um | comparator edge, at most 5 ns | 0.85 ns (ff_hot) | SIGNOFF PASS, with its planted layout fault caught by LVS |
-| nonoverlap | 53.6 x 39.0 um | dead time at the power gates, 4 to 8 ns | 4.19 ns (ff_hot at -40 C), 7.68 ns (ss_hot) | DRC, LVS and both rows met |
+| nonoverlap | 53.6 x 39.0 um | dead time at the power gates, 4 to 8 ns | 4.19 ns (ff_hot at -40 C), 7.68 ns (ss_hot) | SIGNOFF PASS |
 | seg_driver | 42.5 x 31.2 um | gate edge, at most 1 ns | 0.64 ns (ss_hot) | SIGNOFF PASS |
 
-Whole-circuit figures from the clean run of the whole configuration on commit 039a0ca (`.ci/run` with
+Whole-circuit figures from the clean run of the whole configuration on commit b6d7088 (`.ci/run` with
 an empty HOME, extracted core with merged fingers, options as under "Solver options", inputs 1.188,
-0.3773 and 0.1164 V set from tt runs):
+0.3773 and 0.1223 V set from tt runs):
 
 | Figure | tt | ff_hot | ss_cold | ss_hot | Limit |
 |---|---|---|---|---|---|
@@ -58,23 +58,25 @@ an empty HOME, extracted core with merged fingers, options as under "Solver opti
 | eff_2mw efficiency, controller | 72.50 % | 67.50 % | 76.68 % | 72.60 % | at least 55 % |
 | eff_2mw speaker power | 1.998 mW | 2.006 mW | 1.989 mW | 1.976 mW | 1.96 to 2.04 mW |
 | eff_2mw least dead time at the power gates | 5.38 ns | 5.04 ns | 5.85 ns | 7.27 ns | at least 4 ns |
-| loss_0p2mw stage loss, one over three segments | 52.32 % | 50.03 % | unfinished | 57.68 % | at most 75 % |
-| loss_0p2mw speaker power, one segment | 0.1813 mW | 0.1835 mW | unfinished | 0.1759 mW | 0.196 to 0.204 mW, open |
+| loss_0p2mw stage loss, one over three segments | 53.13 % | 50.70 % | 56.11 % | 58.91 % | at most 75 % |
+| loss_0p2mw speaker power, one segment | 0.2008 mW | 0.2031 mW | 0.1981 mW | 0.1945 mW | 0.196 to 0.204 mW, open |
 | loop_polarity, switch node below mid-rail | 98.69 mV | 98.84 mV | 98.64 mV | 98.67 mV | 95 to 105 mV |
 | quiescent, supply current with no input | 0.147 mA | 0.179 mA | 0.133 mA | 0.162 mA | |
 
-eff_20mw holds three segments and eff_2mw two all through their windows, the loss deck one and then
-three, and quiescent one. The quiescent figure leaves out the energy stored off chip. Rail bounce at 20 mW
+eff_20mw holds three segments and eff_2mw two all through their windows, the loss bench's two halves
+one and three, and quiescent one. The loss bench runs its halves as two fresh ngspice runs of 230 us at
+once (`benches/loss_0p2mw.py`), each measured over 30 to 230 us. The quiescent figure leaves out the energy stored off chip. Rail bounce at 20 mW
 is 72 to 99 mV. A few edges near the tone's peaks were crossed by the solver in one
 step of about 7 ns after a quiet stretch at the 50 ns step limit, which the dead-time measure read as an
 overlap of up to 4.2 ns. With a 2 ns limit the same edge in `eff_20mw` at ff_hot gives 5.12 ns, and the
 efficiency over 30 to 110 us moves from 89.934 to 89.937 % (two `signoff sim` runs of that deck cut to
 110 us at ff_hot, one with each limit, extracted core), so the efficiency decks carry the 2 ns limit.
 
-The 0.2 mW input was set from a tt run at the 50 ns step limit, which gave 0.1999 mW. With the 2 ns limit
-the tt deck gives 0.1813 mW, within 0.14 dB of ff_hot and ss_hot, so the earlier spread between tt and
-the other corners came mostly from that step limit. An input set from the 2 ns run (0.1223 V) would give
-about 0.194 mW at ss_hot by scaling, under the 0.196 mW floor; that has not been run.
+The 0.2 mW input is set from the tt run at the 2 ns step limit, where 0.1164 V gave 0.1813 mW (clean run
+of commit 039a0ca). The 0.1223 V that this gives lands on 0.2008 mW at tt, but the corners span 4.4 %
+(0.1945 mW at ss_hot to 0.2031 mW at ff_hot), more than the 4 % width of the 2 % window, so ss_hot stays
+0.8 % under its floor. An earlier input set from a run at the 50 ns step limit (0.1164 V) missed at every
+corner but tt. The row stays open with these two attempts.
 
 The efficiency figures leave out body-diode reverse recovery and substrate injection during the dead
 time, because the kit's junctions carry no stored charge.
@@ -115,13 +117,31 @@ stopped at 55.25 us on a timestep too small.
 | `klu bypass=1` (trtol 1) | 67.72 % | 5.138 ns | 2.010 mW | 31 | stopped | 44 |
 | `klu bypass=1 xtrtol=7` | 67.50 % | 5.037 ns | 2.006 mW | 16 | 52.82 % | 7 |
 
-With the 2 ns limit in the loss deck (`signoff sim signoff/draseg.toml loss_0p2mw`, extracted core), trtol
-1 and 7 give these figures. The ratio moves up to 0.82 point, more than 0.5, so the loss deck keeps trtol 1.
+With the 2 ns limit in the loss deck (`signoff sim signoff/draseg.toml loss_0p2mw`, extracted core, trtol 2
+and 3 in copies of the project with the deck's xtrtol changed), trtol 1 to 7 give these figures. At trtol 7
+the ratio moves up to 0.82 point, more than 0.5.
 
 | Loss deck, 2 ns step | ratio at tt | speaker power at tt | ratio at ss_hot | speaker power at ss_hot | CPU min a run |
 |---|---|---|---|---|---|
 | trtol 1 | 52.32 % | 0.1813 mW | 57.68 % | 0.1759 mW | 41 to 44 |
+| trtol 2 | 52.29 % | 0.1809 mW | 57.72 % | 0.1768 mW | 34 to 36 |
+| trtol 3 | 52.29 % | 0.1808 mW | stopped at 364.25 us | | 31 |
 | trtol 7 | 51.69 % | 0.1804 mW | 56.86 % | 0.1765 mW | 22 |
+
+Those runs held both halves in one 460 us transient with the 0.1164 V input. On the two fresh halves with
+the 0.1223 V input, trtol 2 was run at every corner (`signoff sim signoff/draseg.toml loss_0p2mw` in a copy
+of commit b6d7088 with the deck's xtrtol at 2) against the clean run at trtol 1:
+
+| Loss bench, two halves | tt | ff_hot | ss_cold | ss_hot | CPU min a corner, both halves |
+|---|---|---|---|---|---|
+| trtol 1, ratio | 53.13 % | 50.70 % | 56.11 % | 58.91 % | 52 to 62 |
+| trtol 2, ratio | 53.11 % | 50.68 % | 56.11 % | 58.99 % | 37 to 44 |
+| trtol 1, speaker power | 0.2008 mW | 0.2031 mW | 0.1981 mW | 0.1945 mW | |
+| trtol 2, speaker power | 0.2003 mW | 0.2029 mW | 0.1980 mW | 0.1955 mW | |
+
+The ratio agrees within 0.08 point, but the speaker power at ss_hot moves 0.00105 mW, over the 0.001 mW
+that `make tolerance` allows it, and trtol 3 stopped at ss_hot on a timestep too small at a co-simulation
+event. The loss bench keeps trtol 1.
 
 At trtol 7 with the 50 ns limit, `loop_polarity` at tt read 106.2 mV and `quiescent` at tt 0.164 mA, against
 99.3 mV and 0.147 mA at trtol 1. With the 2 ns limit they read 98.7 mV and 0.147 mA (`signoff sim`, extracted
@@ -129,15 +149,17 @@ core), so every whole-circuit deck carries that limit.
 
 ### CI time
 
-The clean run of `.ci/run` on commit 039a0ca, faults included, on an 8-core machine with 1.5 jobs a core,
-had not ended after 96 minutes, when the loss deck at ss_cold was still running at 86 CPU-minutes. Every
-other whole-circuit run had ended by then, after about 280 CPU-minutes: eff_20mw 50, eff_2mw 62,
-loss_0p2mw at the other three corners about 45 each, loop_polarity with its 8 samples 23 and quiescent
-10. The loss deck at ss_cold, the longest run, sets the length of the whole. That is over the 30-minute
-aim and over the 200 CPU-minutes that would fit 2 cores, and whether the whole run ends inside the 120
-minutes that CI is given was not seen. The loss deck keeps
-trtol 1 because its ratio moves 0.8 point at trtol 7 (see above), and the earlier clean run on commit
-04f2af3 took over 135 minutes before the fingers were merged and trtol 7 was kept.
+The clean run of `.ci/run` on commit b6d7088, faults included, took 61 minutes on an 8-core machine with
+one job a core, and 422 CPU-minutes in all. The spec check of `signoff/draseg.toml` took 56 of those
+minutes, its faults 4 seconds, and the three drawn blocks' configurations about 4 minutes. signoff starts
+benches in the order of their names, so the loss bench's eight halves (26 to 31 CPU-minutes each) began
+16 minutes in, after the efficiency decks, and its three-segment half at ss_cold ended last, 41 minutes
+later. The last 6 minutes shared the machine with the trtol 2 runs above. At landing, the same
+configuration with the loss deck as one 460 us run took 104 minutes (commit bc20b43).
+
+That is over the 30-minute aim, and over the 200 CPU-minutes that 2 cores would allow in 120 minutes. The
+8 cores alone set a bound of about 53 minutes for 422 CPU-minutes, so only less simulation would shorten
+the run much. The loss bench takes about half of it, because it keeps trtol 1 (see above).
 
 ### Other results
 
