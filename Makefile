@@ -2,7 +2,7 @@ COSIM := build/cosim/seg_ctrl_cosim.so
 RTL := rtl/seg_ctrl.sv rtl/seg_ctrl_cosim.v
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim layout layout-png tables test run-tt tolerance check clean
+.PHONY: all cosim layout layout-png tables test run-tt logic flow tolerance check clean
 
 all: cosim layout
 
@@ -38,6 +38,13 @@ test: all
 
 run-tt: all
 	signoff sim signoff/draseg.toml eff_2mw --corner tt --out build/run-tt
+
+# the controller's testbench and reset test, and its stock OpenROAD flow
+logic:
+	SIGNOFF_DIR=build/logic python3 tb/logic.py
+
+flow:
+	SIGNOFF_DIR=build/flow python3 flow/flow.py
 
 # solver options of the whole-circuit decks against a run at reltol 1e-4, outside CI
 tolerance: all

@@ -25,7 +25,7 @@ module seg_ctrl (
   wire sampling  = phase[2:0] == SamplePhase;
   wire above_now = sync[1];
   wire can_up    = count != 2'd3;
-  wire can_down  = count != 2'd1;
+  wire can_down  = count[1];
 
   // two-flop synchroniser on the comparator output
   always_ff @(posedge clk or negedge rst_n)
@@ -65,11 +65,13 @@ module seg_ctrl (
     end
 
   // threshold tap of the present slot
+  // A count of 0 is never reached after reset. It reads as one segment, so that the co-simulated
+  // logic starts at one before its first clock edge applies the reset.
   always_comb begin
     unique case (count)
-      2'd1:    tap = TapU1;
       2'd2:    tap = up_slot ? TapU2 : TapD2;
-      default: tap = TapD3;
+      2'd3:    tap = TapD3;
+      default: tap = TapU1;
     endcase
   end
 
@@ -79,7 +81,7 @@ module seg_ctrl (
       2'b01:   en = 3'b001;
       2'b10:   en = 3'b011;
       2'b11:   en = 3'b111;
-      default: en = count == 2'd1 ? 3'b001 : count == 2'd2 ? 3'b011 : 3'b111;
+      default: en = count == 2'd3 ? 3'b111 : count == 2'd2 ? 3'b011 : 3'b001;
     endcase
   end
 
