@@ -193,3 +193,9 @@ Loss bench started after the efficiency decks
    once. signoff starts benches in the order of their names, so they still begin after the efficiency
    decks, and the whole run took 61 minutes.
 
+Three segments for the first clock period
+   The count register powers up at 0 in the co-simulation, and the co-simulated logic first sees its
+   reset at the first clock edge. A count of 0 decoded to three segments, so every whole-circuit run
+   enabled all three segments for its first 0.25 us. The decode now reads every count that reset cannot
+   reach as one segment, and a count of 0 can only step up. The controller's testbench checks the
+   outputs in the power-up state before the first reset.
