@@ -42,8 +42,8 @@ module seg_ctrl_tb;
     ref_delay = '{1'b0, 1'b0};
   endtask
 
-  // each slot of 8 clocks shows one threshold, up first, and its sample is taken through two flops
-  // 4 clocks after the tap changed, then acted on at the 7th edge of the slot
+  // each slot of 8 clocks shows one threshold, up first; the input seen at the slot's fifth edge
+  // passes two flops and is acted on at its seventh
   task automatic ref_edge(logic above_before);
     int  slot_edge = ref_cycle % 8;
     bit  up_slot = (ref_cycle % 16) < 8;
@@ -84,7 +84,7 @@ module seg_ctrl_tb;
     end
   endtask
 
-  // compared a quarter period before each rising edge
+  // compared a quarter period after each rising edge
   bit compare = 1'b0;
   always @(posedge clk) if (compare) begin
     #(Period / 4);

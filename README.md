@@ -46,36 +46,38 @@ The drawn blocks, each from `signoff run signoff/NAME.toml` (extracted layout, t
 | nonoverlap | 53.6 x 39.0 um | dead time at the power gates, 4 to 8 ns | 4.19 ns (ff_hot at -40 C), 7.68 ns (ss_hot) | SIGNOFF PASS |
 | seg_driver | 42.5 x 31.2 um | gate edge, at most 1 ns | 0.64 ns (ss_hot) | SIGNOFF PASS |
 
-Whole-circuit figures from the clean run of the whole configuration on commit b6d7088 (`.ci/run` with
+Whole-circuit figures from the clean run of the whole configuration on commit 0d1ec55 (`.ci/run` with
 an empty HOME, extracted core with merged fingers, options as under "Solver options", inputs 1.188,
-0.3773 and 0.1223 V set from tt runs):
+0.3773 and 0.1223 V set from tt runs). The run on commit b6d7088, before the controller's decode of an
+unreachable count was changed, gave the same figures within 0.04 ns of dead time, 0.01 point of
+efficiency, 0.02 point of loss ratio, 0.001 mW of speaker power and 0.5 mV of switch-node offset.
 
 | Figure | tt | ff_hot | ss_cold | ss_hot | Limit |
 |---|---|---|---|---|---|
-| eff_20mw efficiency, three segments | 89.73 % | 88.78 % | 90.50 % | 88.77 % | at least 80 % |
+| eff_20mw efficiency, three segments | 89.72 % | 88.78 % | 90.50 % | 88.77 % | at least 80 % |
 | eff_20mw speaker power | 19.79 mW | 19.86 mW | 19.71 mW | 19.65 mW | 19.6 to 20.4 mW |
-| eff_20mw least dead time at the power gates | 5.35 ns | 5.03 ns | 5.84 ns | 7.26 ns | at least 4 ns |
-| eff_2mw efficiency, controller | 72.50 % | 67.50 % | 76.68 % | 72.60 % | at least 55 % |
-| eff_2mw speaker power | 1.998 mW | 2.006 mW | 1.989 mW | 1.976 mW | 1.96 to 2.04 mW |
-| eff_2mw least dead time at the power gates | 5.38 ns | 5.04 ns | 5.85 ns | 7.27 ns | at least 4 ns |
-| loss_0p2mw stage loss, one over three segments | 53.13 % | 50.70 % | 56.11 % | 58.91 % | at most 75 % |
-| loss_0p2mw speaker power, one segment | 0.2008 mW | 0.2031 mW | 0.1981 mW | 0.1945 mW | 0.196 to 0.204 mW, open |
-| loop_polarity, switch node below mid-rail | 98.69 mV | 98.84 mV | 98.64 mV | 98.67 mV | 95 to 105 mV |
+| eff_20mw least dead time at the power gates | 5.34 ns | 5.00 ns | 5.84 ns | 7.24 ns | at least 4 ns |
+| eff_2mw efficiency, controller | 72.51 % | 67.50 % | 76.68 % | 72.59 % | at least 55 % |
+| eff_2mw speaker power | 1.998 mW | 2.006 mW | 1.988 mW | 1.976 mW | 1.96 to 2.04 mW |
+| eff_2mw least dead time at the power gates | 5.38 ns | 5.06 ns | 5.85 ns | 7.29 ns | at least 4 ns |
+| loss_0p2mw stage loss, one over three segments | 53.11 % | 50.69 % | 56.10 % | 58.92 % | at most 75 % |
+| loss_0p2mw speaker power, one segment | 0.2006 mW | 0.2029 mW | 0.1980 mW | 0.1946 mW | 0.196 to 0.204 mW, open |
+| loop_polarity, switch node below mid-rail | 99.11 mV | 99.04 mV | 98.77 mV | 98.77 mV | 95 to 105 mV |
 | quiescent, supply current with no input | 0.147 mA | 0.179 mA | 0.133 mA | 0.162 mA | |
 
 eff_20mw holds three segments and eff_2mw two all through their windows, the loss bench's two halves
 one and three, and quiescent one. The loss bench runs its halves as two fresh ngspice runs of 230 us at
 once (`benches/loss_0p2mw.py`), each measured over 30 to 230 us. The quiescent figure leaves out the energy stored off chip. Rail bounce at 20 mW
-is 72 to 99 mV. A few edges near the tone's peaks were crossed by the solver in one
+is 74 to 99 mV. A few edges near the tone's peaks were crossed by the solver in one
 step of about 7 ns after a quiet stretch at the 50 ns step limit, which the dead-time measure read as an
 overlap of up to 4.2 ns. With a 2 ns limit the same edge in `eff_20mw` at ff_hot gives 5.12 ns, and the
 efficiency over 30 to 110 us moves from 89.934 to 89.937 % (two `signoff sim` runs of that deck cut to
 110 us at ff_hot, one with each limit, extracted core), so the efficiency decks carry the 2 ns limit.
 
 The 0.2 mW input is set from the tt run at the 2 ns step limit, where 0.1164 V gave 0.1813 mW (clean run
-of commit 039a0ca). The 0.1223 V that this gives lands on 0.2008 mW at tt, but the corners span 4.4 %
-(0.1945 mW at ss_hot to 0.2031 mW at ff_hot), more than the 4 % width of the 2 % window, so ss_hot stays
-0.8 % under its floor. An earlier input set from a run at the 50 ns step limit (0.1164 V) missed at every
+of commit 039a0ca). The 0.1223 V that this gives lands on 0.2006 mW at tt, but the corners span 4.3 %
+(0.1946 mW at ss_hot to 0.2029 mW at ff_hot), more than the 4 % width of the 2 % window, so ss_hot stays
+0.7 % under its floor. An earlier input set from a run at the 50 ns step limit (0.1164 V) missed at every
 corner but tt. The row stays open with these two attempts.
 
 The efficiency figures leave out body-diode reverse recovery and substrate injection during the dead
@@ -155,7 +157,10 @@ minutes, its faults 4 seconds, and the three drawn blocks' configurations about 
 benches in the order of their names, so the loss bench's eight halves (26 to 31 CPU-minutes each) began
 16 minutes in, after the efficiency decks, and its three-segment half at ss_cold ended last, 41 minutes
 later. The last 6 minutes shared the machine with the trtol 2 runs above. At landing, the same
-configuration with the loss deck as one 460 us run took 104 minutes (commit bc20b43).
+configuration with the loss deck as one 460 us run took 104 minutes (commit bc20b43). The clean run on
+commit 0d1ec55, with the controller's testbench, reset test and flow added and two faults in the
+configuration, took 66 minutes and 433 CPU-minutes, with two other simulations of 57 CPU-minutes in all
+sharing the machine for its first 40 minutes.
 
 That is over the 30-minute aim, and over the 200 CPU-minutes that 2 cores would allow in 120 minutes. The
 8 cores alone set a bound of about 53 minutes for 422 CPU-minutes, so only less simulation would shorten
@@ -167,9 +172,9 @@ the run much. The loss bench takes about half of it, because it keeps trtol 1 (s
 (`make crossings`, extracted core, SIGNOFF PASS with 17 of 17 rows). The threshold path's offset before
 trim has a sigma of 3.28 mV over 8 samples at tt, which needs trim codes from -2.95 to +1.98 steps at
 three sigma against the range of -4 to +3 (`thr_path`, schematic). The dead time across three segments
-over 8 mismatch samples at tt lies between 5.56 and 5.87 ns (`dead_time_spread`, schematic core). For a 100 mV input the switch
-node settles 96.2 to 105.5 mV below mid-rail over 8 mismatch samples at tt, a sigma of 2.7 mV (`loop_polarity`
-in the clean run above). The model is not built yet. Everything not met or
+over 8 mismatch samples at tt lies between 5.44 and 5.72 ns (`dead_time_spread`, schematic core). For a 100 mV input the switch
+node settles 96.0 to 104.4 mV below mid-rail over 8 mismatch samples at tt, a sigma of 2.5 mV (`loop_polarity`).
+Both are from the clean run above. The model is not built yet. Everything not met or
 not built is listed in `signoff/pending`.
 
 ### Controller
@@ -251,5 +256,5 @@ OpenROAD flow scripts (`$FLOW_HOME`) with OpenROAD and Yosys, the SKY130 kit und
 | `layout/` | `core.py`, the gdstk script of the drawn core, and `merge_fingers.py` for its extracted netlists |
 | `crossings/` | the configuration of the crossings |
 | `tools/` | table, tolerance and layout-picture scripts |
-| `doc/` | design review and design failures |
+| `doc/` | datasheet, port note, design review, design failures and the crossings |
 | `tests/` | tests of the measurement code, the loss bench's decks, the controller's figures, the finger merge and the tolerance table, and the planted faults in `tests/faults/` |
