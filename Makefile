@@ -50,8 +50,8 @@ flow:
 tolerance: all
 	python3 tools/tolerance.py -j 5
 
-# One job a core: the loss bench, first in the configuration, runs its two halves at once, so its
-# four corners alone start eight ngspice runs.
+# One job a core: the loss bench runs its two halves at once, so its four corners alone start eight
+# ngspice runs. signoff starts benches in the order of their names, so they follow the efficiency decks.
 JOBS ?= $(shell nproc)
 
 # signoff exits 0 on PASS and OPEN, non-zero on FAIL and ERROR
