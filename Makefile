@@ -65,3 +65,14 @@ clean:
 .PHONY: crossings
 crossings:
 	signoff run crossings/draseg_crossings.toml -j 2 --out build/crossings
+
+# the long automatic record from 20 mW down to 0.2 mW at tt and ss_cold, run once outside CI
+.PHONY: step-down
+step-down: all
+	signoff run records/step_down.toml -j 2 --out build/step_down
+
+# doc/efficiency.png, committed, from the spec folder of a signoff out folder that ran the model
+# and the efficiency benches at every corner, e.g. make plots SPEC=build/signoff/draseg.run/spec
+.PHONY: plots
+plots:
+	python3 tools/datasheet_plots.py $(SPEC)

@@ -11,35 +11,11 @@ import re
 import subprocess
 import sys
 
-ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+from decks import ROOT, DeckError, environment, failure, flattened, run_decks  # noqa: F401
+
 DECK = os.path.join(ROOT, "benches", "loss_0p2mw.sp")
 HALVES = {"one": "0", "three": "1"}
 WINDOW = ("30e-6", "230e-6")
-
-# the simulator settings that signoff gives the decks that it runs itself
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
-
-INCLUDE = re.compile(r"^\.include\s+\$ROOT/(\S+)\s*$", re.I)
-FAILED = re.compile(r"error|aborted|timestep too small|simulation interrupted", re.I)
-
-
-class DeckError(Exception):
-    pass
-
-
-def flattened(path, root=ROOT):
-    """The file with every `.include $ROOT/...` replaced by that file's text, and $ROOT by root."""
-    if not os.path.isfile(path):
-        raise DeckError(f"missing deck file {path}")
-    lines = []
-    with open(path) as handle:
-        for line in handle:
-            match = INCLUDE.match(line)
-            if match:
-                lines.append(flattened(os.path.join(root, match.group(1)), root))
-            else:
-                lines.append(line.replace("$ROOT", root))
-    return "".join(lines)
 
 
 def half_deck(deck, half, mode1_v, header, netlist):
@@ -52,45 +28,12 @@ def half_deck(deck, half, mode1_v, header, netlist):
     return f"{title}\n.include {header}\n.include {netlist}\n{body}"
 
 
-def failure(log_path, code):
-    """Why a half failed, or None."""
-    if code != 0:
-        return f"ngspice exited with {code}"
-    with open(log_path) as handle:
-        for line in handle:
-            if FAILED.search(line):
-                return f"ngspice printed: {line.strip()}"
-    return None
-
-
 def main():
     try:
-        header, netlist, run_dir = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
-    except KeyError as missing:
-        print(f"loss_0p2mw: {missing} is not set", file=sys.stderr)
-        return 1
-    try:
+        header, netlist, run_dir = environment()
         deck = flattened(DECK)
-        processes = {}
-        for half, mode1_v in HALVES.items():
-            folder = os.path.join(run_dir, half)
-            os.makedirs(folder, exist_ok=True)
-            with open(os.path.join(folder, "run.sp"), "w") as handle:
-                handle.write(half_deck(deck, half, mode1_v, header, netlist))
-            with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-                handle.write(SPICEINIT)
-            log = open(os.path.join(folder, "run.log"), "w")
-            processes[half] = (subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                                stderr=subprocess.STDOUT), log)
-        reasons = []
-        for half, (process, log) in processes.items():
-            code = process.wait()
-            log.close()
-            reason = failure(os.path.join(run_dir, half, "run.log"), code)
-            if reason:
-                reasons.append(f"{half}-segment half: {reason}")
-        if reasons:
-            raise DeckError("; ".join(reasons))
+        run_decks({half: half_deck(deck, half, mode1_v, header, netlist) for half, mode1_v in HALVES.items()},
+                  run_dir)
     except DeckError as error:
         print(f"loss_0p2mw: {error}", file=sys.stderr)
         return 1

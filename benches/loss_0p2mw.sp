@@ -15,10 +15,12 @@ loss_0p2mw: one half of the stage-loss measure at 0.2 mW, one segment forced as 
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save sw spk filt i(vsense) i(vpvdd) pvdd_s seg2 seg1 seg0
+save sw spk filt i(vsense) i(vpvdd) i(vavdd) i(vvcore) pvdd_s avdd_s vcore_s seg2 seg1 seg0
 run
 let i_l = i(vsense)
 let p_pvdd = -v(pvdd_s)*i(vpvdd)
-wrdata wave.dat sw spk filt i_l p_pvdd seg2 seg1 seg0
+let p_avdd = -v(avdd_s)*i(vavdd)
+let p_vcore = -v(vcore_s)*i(vvcore)
+wrdata wave.dat sw spk filt i_l p_pvdd p_avdd p_vcore seg2 seg1 seg0
 .endc
 .end

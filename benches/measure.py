@@ -167,7 +167,34 @@ DEAD_TIME_COLUMNS = [f"{side}{segment}" for segment in (1, 2, 3) for side in ("o
 EFFICIENCY_COLUMNS = ["time", "sw", "spk", "filt", "in", "i_l", "p_pvdd", "p_avdd", "p_vcore"]
 
 
-def efficiency_figures(table, start, stop, vdd):
+def pulse_widths(t, sw, vdd, start, stop):
+    """Start time and width of each sw pulse that starts inside the window, at half the rail."""
+    rises = rising_edges(t, sw, 0.25 * vdd, 0.5 * vdd)
+    falls = rising_edges(t, -sw, -0.75 * vdd, -0.5 * vdd)
+    rises = rises[(rises >= start) & (rises < stop)]
+    after = np.searchsorted(falls, rises)
+    keep = after < len(falls)
+    rises, ends = rises[keep], falls[after[keep]]
+    if len(rises) == 0:
+        raise MeasureError(f"no sw pulse between {start:g} and {stop:g} s")
+    return rises, ends - rises
+
+
+def wander_ns(starts, widths, freq, harmonics=7):
+    """RMS of the pulse widths left over once the tone and its harmonics are fitted and taken out."""
+    columns = [np.ones_like(starts)]
+    for harmonic in range(1, harmonics + 1):
+        phase = 2 * np.pi * harmonic * freq * starts
+        columns += [np.sin(phase), np.cos(phase)]
+    basis = np.column_stack(columns)
+    if len(widths) < 4 * basis.shape[1]:
+        raise MeasureError(f"{len(widths)} pulses are too few to fit {basis.shape[1]} terms")
+    residual = widths - basis @ np.linalg.lstsq(basis, widths, rcond=None)[0]
+    return 1e9 * float(np.sqrt(np.mean(residual ** 2)))
+
+
+def load_and_supply(table, start, stop):
+    """Speaker power, and supply power less the change of stored energy plus the logic allowance."""
     t = table["time"]
     load = mean(t, table["spk"] ** 2 / SPEAKER_OHM, start, stop)
     drawn = integral(t, supply_power(table), start, stop)
@@ -175,6 +202,12 @@ def efficiency_figures(table, start, stop, vdd):
     supplied = (drawn - stored) / (stop - start) + LOGIC_ALLOWANCE_W
     if supplied <= 0 or load <= 0:
         raise MeasureError(f"supply {supplied:g} W and load {load:g} W give no efficiency")
+    return load, supplied, stored
+
+
+def efficiency_figures(table, start, stop, vdd):
+    t = table["time"]
+    load, supplied, stored = load_and_supply(table, start, stop)
     speaker = tone_amplitude(t, table["spk"], TONE_HZ, start, stop)
     source = tone_amplitude(t, table["in"], TONE_HZ, start, stop)
     if source <= 0 or speaker <= 0:
@@ -226,6 +259,7 @@ def main(argv=None):
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--segments", action="store_true", help="also print the segment count in the window")
     parser.add_argument("--dead-time", action="store_true", help="also print the least dead time at the power gates")
+    parser.add_argument("--wander", action="store_true", help="also print the pulse-width wander about the tone")
     args = parser.parse_args(argv)
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
@@ -239,10 +273,13 @@ def main(argv=None):
                 figures.update(segment_figures(table, vcore, args.start, args.stop))
             if args.dead_time:
                 figures["dead_time_ns_min"] = least_dead_time_ns(table, args.start, args.stop)
+            if args.wander:
+                starts, widths = pulse_widths(table["time"], table["sw"], vdd, args.start, args.stop)
+                figures["wander_ns"] = wander_ns(starts, widths, TONE_HZ)
         elif args.figure == "stage_loss":
             if args.three_start is None or args.three_stop is None:
                 raise MeasureError("stage_loss needs --three-start and --three-stop")
-            columns = ["time", "sw", "spk", "i_l", "p_pvdd"] + SEGMENT_COLUMNS
+            columns = ["time", "sw", "spk", "filt", "i_l", "p_pvdd", "p_avdd", "p_vcore"] + SEGMENT_COLUMNS
             table = read_table(path, columns)
             three = read_table(os.path.join(args.three_dir, "wave.dat"), columns) if args.three_dir else table
             t = table["time"]
@@ -257,6 +294,10 @@ def main(argv=None):
                 "load_power_mw": 1e3 * mean(t, table["spk"] ** 2 / SPEAKER_OHM, args.start, args.stop),
                 "load_power_three_mw": 1e3 * mean(three["time"], three["spk"] ** 2 / SPEAKER_OHM, args.three_start, args.three_stop),
             }
+            for name, half, window in (("one", table, (args.start, args.stop)),
+                                       ("three", three, (args.three_start, args.three_stop))):
+                load, supplied, _ = load_and_supply(half, *window)
+                figures[f"efficiency_{name}_pct"] = 100 * load / supplied
             figures.update(segment_figures(table, vcore, args.start, args.stop, "segments_one"))
             figures.update(segment_figures(three, vcore, args.three_start, args.three_stop, "segments_three"))
         else:

@@ -376,3 +376,54 @@ def test_quiescent_without_the_filter_columns_fails(tmp_path, monkeypatch):
     del table["filt"]
     write_table(str(tmp_path / "wave.dat"), table)
     assert measure.main(arguments) == 1
+
+
+def pwm_wave(widths, period=1e-6, vdd=3.3, step=1e-9):
+    """sw as a 0/vdd pulse train, one pulse of the given width at the start of each period."""
+    t = np.arange(0, len(widths) * period, step)
+    index = np.minimum((t / period).astype(int), len(widths) - 1)
+    high = (t - index * period) < np.asarray(widths)[index]
+    return t, np.where(high, vdd, 0.0)
+
+
+def test_pulse_widths_are_high_times_not_low_times():
+    t, sw = pwm_wave([300e-9] * 50)
+    starts, widths = measure.pulse_widths(t, sw, 3.3, 5e-6, 45e-6)
+    assert np.allclose(widths, 300e-9, atol=2e-9)
+    assert np.allclose(np.diff(starts), 1e-6, atol=2e-9)
+
+
+def test_wander_is_what_is_left_after_the_tone():
+    rng = np.random.default_rng(3)
+    count = 1000
+    starts = np.arange(count) * 1e-6
+    tone = 500e-9 + 100e-9 * np.sin(2 * np.pi * 10e3 * starts) + 10e-9 * np.sin(2 * np.pi * 30e3 * starts)
+    jitter = rng.normal(0, 2e-9, count)
+    assert measure.wander_ns(starts, tone, 10e3) == pytest.approx(0, abs=1e-3)
+    assert measure.wander_ns(starts, tone + jitter, 10e3) == pytest.approx(2.0, rel=0.1)
+
+
+def test_wander_needs_pulses():
+    t = np.arange(0, 20e-6, 1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.pulse_widths(t, np.zeros_like(t), 3.3, 1e-6, 19e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.wander_ns(np.arange(10) * 1e-6, np.ones(10), 10e3)
+
+
+@pytest.mark.parametrize("one, three", [(0.3e-3, 0.5e-3), (0.5e-3, 0.3e-3)])
+def test_loss_halves_print_their_own_efficiency(tmp_path, monkeypatch, capsys, one, three):
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    monkeypatch.setenv("SIGNOFF_VCORE", "1.8")
+    os.makedirs(tmp_path / "one")
+    os.makedirs(tmp_path / "three")
+    tables = {"one": half_table(one, 1), "three": half_table(three, 3)}
+    for name, table in tables.items():
+        write_table(str(tmp_path / name / "wave.dat"), table)
+    assert measure.main(["stage_loss", *HALF_WINDOWS, "--dir", str(tmp_path / "one"),
+                         "--three-dir", str(tmp_path / "three")]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    for name, table in tables.items():
+        load, supplied, _ = measure.load_and_supply(table, 30e-6, 230e-6)
+        assert float(printed[f"efficiency_{name}_pct"]) == pytest.approx(100 * load / supplied, rel=1e-5)
+    assert (float(printed["efficiency_one_pct"]) > float(printed["efficiency_three_pct"])) == (one < three)
