@@ -7,6 +7,7 @@ conduction I^2 R, switching C V^2 f and gate-drive energy, and dead-time (body-d
 """
 import math
 from dataclasses import dataclass
+from functools import cached_property
 
 import numpy as np
 
@@ -25,6 +26,11 @@ class Waveform:
     @property
     def positive_peak(self):
         return float(np.max(self.samples))
+
+    @cached_property
+    def response(self):
+        """sw, inductor and speaker waveforms at unit scale, the same at every power."""
+        return filter_response(self)
 
 
 def tone_waveform(freq=10e3):
@@ -46,22 +52,21 @@ def filter_response(waveform):
     so each harmonic of sw drives the inductor through the impedance that follows it.
     """
     spectrum = -np.fft.rfft(waveform.samples)
+    sw = np.zeros_like(spectrum)
     inductor = np.zeros_like(spectrum)
     speaker = np.zeros_like(spectrum)
     for harmonic in range(1, len(spectrum)):
         freq = harmonic * waveform.freq
         total, after, speaker_branch = board.filter_impedances(freq)
-        sw = spectrum[harmonic] * board.closed_loop(freq)
-        inductor[harmonic] = sw / total
+        sw[harmonic] = spectrum[harmonic] * board.closed_loop(freq)
+        inductor[harmonic] = sw[harmonic] / total
         speaker[harmonic] = inductor[harmonic] * after / speaker_branch
-    sw_time = np.fft.irfft(spectrum * np.array([board.closed_loop(max(k, 1) * waveform.freq)
-                                                for k in range(len(spectrum))]), SAMPLES)
-    return sw_time, np.fft.irfft(inductor, SAMPLES), np.fft.irfft(speaker, SAMPLES)
+    return tuple(np.fft.irfft(part, SAMPLES) for part in (sw, inductor, speaker))
 
 
 def operating_point(waveform, power):
     """sw deviation, inductor current and input scale that give power (W) in the speaker."""
-    sw, inductor, speaker = filter_response(waveform)
+    sw, inductor, speaker = waveform.response
     unit_power = board.SPEAKER_OHM * float(np.mean(speaker ** 2))
     scale = math.sqrt(power / unit_power)
     return scale * sw, scale * inductor, scale
