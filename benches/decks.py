@@ -24,6 +24,14 @@ def environment():
         raise DeckError(f"{missing} is not set") from None
 
 
+def corner_supply():
+    """Supply and temperature of the corner that signoff sets for a command."""
+    try:
+        return float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError) as error:
+        raise DeckError(f"corner supply or temperature not readable: {error}") from None
+
+
 def flattened(path, root=ROOT):
     """The file with every `.include $ROOT/...` replaced by that file's text, and $ROOT by root."""
     if not os.path.isfile(path):
@@ -43,6 +51,11 @@ def with_header(deck, header, netlist):
     """The deck with signoff's header and cells after its title line."""
     title, body = deck.split("\n", 1)
     return f"{title}\n.include {header}\n.include {netlist}\n{body}"
+
+
+def project_decks(paths, header, netlist):
+    """Each project deck of the dict, by name, flattened with signoff's header and cells."""
+    return {name: with_header(flattened(os.path.join(ROOT, path)), header, netlist) for name, path in paths.items()}
 
 
 def failure(log_path, code):

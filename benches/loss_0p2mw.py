@@ -11,7 +11,7 @@ import re
 import subprocess
 import sys
 
-from decks import ROOT, DeckError, environment, failure, flattened, run_decks  # noqa: F401
+from decks import ROOT, DeckError, environment, failure, flattened, run_decks, with_header  # noqa: F401
 
 DECK = os.path.join(ROOT, "benches", "loss_0p2mw.sp")
 HALVES = {"one": "0", "three": "1"}
@@ -25,7 +25,7 @@ def half_deck(deck, half, mode1_v, header, netlist):
     body, count = re.subn(r"(^\.param\b.*\bmode1_v=)\S+", rf"\g<1>{mode1_v}", body, flags=re.M)
     if count != 1:
         raise DeckError(f"the deck sets mode1_v {count} times, not once")
-    return f"{title}\n.include {header}\n.include {netlist}\n{body}"
+    return with_header(f"{title}\n{body}", header, netlist)
 
 
 def main():

@@ -14,7 +14,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.abspath(os.path.join(os.path.dirname(__file__), "..")))
 
-from decks import ROOT, DeckError, environment, flattened, run_decks, with_header  # noqa: E402
+from decks import ROOT, DeckError, corner_supply, environment, project_decks, run_decks  # noqa: E402
 from model import ParameterError, Parameters, efficiency, printed_figures, tone_waveform  # noqa: E402
 from model import board  # noqa: E402
 from model.loop import simulate  # noqa: E402
@@ -60,9 +60,8 @@ def model_wander_ns(parameters, power):
 def main():
     try:
         header, netlist, run_dir = environment()
-        vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
-        decks = {name: with_header(flattened(os.path.join(ROOT, path)), header, netlist) for name, path in DECKS.items()}
-        logs = run_decks(decks, run_dir)
+        vdd, temp = corner_supply()
+        logs = run_decks(project_decks(DECKS, header, netlist), run_dir)
         transistors = measured(run_dir)
         parameters = Parameters.from_figures(vdd, temp, {name: printed_figures(logs[name])
                                                           for name in ("segment", "blocks", "switch_node")})
@@ -70,7 +69,7 @@ def main():
         count = int(transistors["segments_min"])
         model = efficiency(parameters, power, count, tone_waveform())
         wander = model_wander_ns(parameters, power)
-    except (DeckError, ParameterError, ValueError, KeyError) as error:
+    except (DeckError, ParameterError, ValueError) as error:
         print(f"model_check: {error}", file=sys.stderr)
         return 1
     figures = {

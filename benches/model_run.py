@@ -12,7 +12,7 @@ import sys
 
 sys.path.insert(0, os.path.abspath(os.path.join(os.path.dirname(__file__), "..")))
 
-from decks import ROOT, DeckError, environment, flattened, run_decks, with_header  # noqa: E402
+from decks import DeckError, corner_supply, environment, project_decks, run_decks  # noqa: E402
 from model import ParameterError, Parameters, Thresholds, printed_figures  # noqa: E402
 from model.report import evaluate  # noqa: E402
 
@@ -27,23 +27,12 @@ DECKS = {
 CURVE_HEADER = "power_mw,eff_one_pct,eff_two_pct,eff_three_pct,count_rising,count_falling"
 
 
-def block_figures(names, header, netlist, run_dir):
-    decks = {name: with_header(flattened(os.path.join(ROOT, DECKS[name])), header, netlist) for name in names}
-    return {name: printed_figures(log) for name, log in run_decks(decks, run_dir).items()}
-
-
-def corner_supply():
-    try:
-        return float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
-    except (KeyError, ValueError) as error:
-        raise DeckError(f"corner supply or temperature not readable: {error}") from None
-
-
 def main():
     try:
         header, netlist, run_dir = environment()
         vdd, temp = corner_supply()
-        figures = block_figures(DECKS, header, netlist, run_dir)
+        logs = run_decks(project_decks(DECKS, header, netlist), run_dir)
+        figures = {name: printed_figures(log) for name, log in logs.items()}
         parameters = Parameters.from_figures(vdd, temp, figures)
         printed, rows = evaluate(parameters, Thresholds(**parameters.trips))
     except (DeckError, ParameterError, ValueError) as error:

@@ -292,6 +292,12 @@ def half_table(supply, count):
     return {name: column[table["time"] <= 232e-6] for name, column in table.items()}
 
 
+def write_halves(folder, tables):
+    for name, table in tables.items():
+        os.makedirs(folder / name)
+        write_table(str(folder / name / "wave.dat"), table)
+
+
 HALF_WINDOWS = ["--start", "30e-6", "--stop", "230e-6", "--three-start", "30e-6", "--three-stop", "230e-6"]
 
 
@@ -299,10 +305,7 @@ HALF_WINDOWS = ["--start", "30e-6", "--stop", "230e-6", "--three-start", "30e-6"
 def test_loss_ratio_of_two_runs_puts_the_first_over_the_second(tmp_path, monkeypatch, capsys, one, three):
     monkeypatch.setenv("SIGNOFF_VDD", "3.3")
     monkeypatch.setenv("SIGNOFF_VCORE", "1.8")
-    os.makedirs(tmp_path / "one")
-    os.makedirs(tmp_path / "three")
-    write_table(str(tmp_path / "one" / "wave.dat"), half_table(one, 1))
-    write_table(str(tmp_path / "three" / "wave.dat"), half_table(three, 3))
+    write_halves(tmp_path, {"one": half_table(one, 1), "three": half_table(three, 3)})
     assert measure.main(["stage_loss", *HALF_WINDOWS, "--dir", str(tmp_path / "one"),
                          "--three-dir", str(tmp_path / "three")]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
@@ -415,11 +418,8 @@ def test_wander_needs_pulses():
 def test_loss_halves_print_their_own_efficiency(tmp_path, monkeypatch, capsys, one, three):
     monkeypatch.setenv("SIGNOFF_VDD", "3.3")
     monkeypatch.setenv("SIGNOFF_VCORE", "1.8")
-    os.makedirs(tmp_path / "one")
-    os.makedirs(tmp_path / "three")
     tables = {"one": half_table(one, 1), "three": half_table(three, 3)}
-    for name, table in tables.items():
-        write_table(str(tmp_path / name / "wave.dat"), table)
+    write_halves(tmp_path, tables)
     assert measure.main(["stage_loss", *HALF_WINDOWS, "--dir", str(tmp_path / "one"),
                          "--three-dir", str(tmp_path / "three")]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())

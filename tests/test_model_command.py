@@ -12,8 +12,9 @@ import model_check  # noqa: E402
 
 @pytest.mark.parametrize("bench", [command, model_check])
 def test_every_deck_flattens_with_header_and_cells_after_its_title(bench):
-    for name, path in bench.DECKS.items():
-        text = decks.with_header(decks.flattened(os.path.join(decks.ROOT, path)), "/h/header.spice", "/h/cells.spice")
+    built = decks.project_decks(bench.DECKS, "/h/header.spice", "/h/cells.spice")
+    assert set(built) == set(bench.DECKS)
+    for name, text in built.items():
         lines = text.splitlines()
         assert lines[1:3] == [".include /h/header.spice", ".include /h/cells.spice"], name
         assert "$ROOT" not in text, name
