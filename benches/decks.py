@@ -72,8 +72,10 @@ def failure(log_path, code):
 
 
 def run_decks(decks, run_dir):
-    """Run each deck text of the dict at once, each in a folder of its own; return each log's text."""
-    processes = {}
+    """Run each deck text of the dict in turn, each in a folder of its own; return each log's text.
+
+    One run at a time, so that a command bench loads no more cores than the worker it runs in."""
+    logs = {}
     for name, text in decks.items():
         folder = os.path.join(run_dir, name)
         os.makedirs(folder, exist_ok=True)
@@ -81,20 +83,12 @@ def run_decks(decks, run_dir):
             handle.write(text)
         with open(os.path.join(folder, ".spiceinit"), "w") as handle:
             handle.write(SPICEINIT)
-        log = open(os.path.join(folder, "run.log"), "w")
-        processes[name] = (subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                            stderr=subprocess.STDOUT), log)
-    reasons, logs = [], {}
-    for name, (process, log) in processes.items():
-        code = process.wait()
-        log.close()
-        log_path = os.path.join(run_dir, name, "run.log")
+        log_path = os.path.join(folder, "run.log")
+        with open(log_path, "w") as log:
+            code = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
         reason = failure(log_path, code)
         if reason:
-            reasons.append(f"{name}: {reason}")
-        else:
-            with open(log_path) as handle:
-                logs[name] = handle.read()
-    if reasons:
-        raise DeckError("; ".join(reasons))
+            raise DeckError(f"{name}: {reason}")
+        with open(log_path) as handle:
+            logs[name] = handle.read()
     return logs

@@ -149,16 +149,14 @@ def dead_times(t, drive_p, drive_n, start, stop, pairing=100e-9):
     return np.array(gaps)
 
 
-def least_dead_time_ns(table, start, stop):
-    """Least gap across every switching segment and both edges."""
-    least = []
-    for segment in (1, 2, 3):
-        gaps = dead_times(table["time"], table[f"ovp{segment}"], table[f"ovn{segment}"], start, stop)
-        if len(gaps):
-            least.append(gaps.min())
-    if not least:
+def dead_time_range_ns(table, start, stop):
+    """Least and longest gap across every switching segment and both edges."""
+    gaps = [dead_times(table["time"], table[f"ovp{segment}"], table[f"ovn{segment}"], start, stop)
+            for segment in (1, 2, 3)]
+    gaps = np.concatenate(gaps)
+    if len(gaps) == 0:
         raise MeasureError("no segment switched inside the window")
-    return 1e9 * min(least)
+    return 1e9 * gaps.min(), 1e9 * gaps.max()
 
 
 DEAD_TIME_COLUMNS = [f"{side}{segment}" for segment in (1, 2, 3) for side in ("ovp", "ovn")]
@@ -205,6 +203,12 @@ def load_and_supply(table, start, stop):
     return load, supplied, stored
 
 
+def speaker_dc_pct(table, start, stop, load):
+    """DC power in the speaker over the window, as a share of the speaker's whole power."""
+    offset = mean(table["time"], table["spk"], start, stop)
+    return 100 * offset**2 / SPEAKER_OHM / load
+
+
 def efficiency_figures(table, start, stop, vdd):
     t = table["time"]
     load, supplied, stored = load_and_supply(table, start, stop)
@@ -218,6 +222,7 @@ def efficiency_figures(table, start, stop, vdd):
         "gain_db": 20 * np.log10(speaker / source),
         "switching_khz": switching_khz(t, table["sw"], vdd, start, stop),
         "speaker_dc_ua": 1e6 * abs(mean(t, table["spk"], start, stop)) / SPEAKER_OHM,
+        "speaker_dc_pct": speaker_dc_pct(table, start, stop, load),
         "stored_energy_nj": 1e9 * stored,
     }
 
@@ -258,7 +263,7 @@ def main(argv=None):
     parser.add_argument("--three-dir", help="stage_loss: folder of the three-segment half's table, if it is a run of its own")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--segments", action="store_true", help="also print the segment count in the window")
-    parser.add_argument("--dead-time", action="store_true", help="also print the least dead time at the power gates")
+    parser.add_argument("--dead-time", action="store_true", help="also print the least and longest dead time at the power gates")
     parser.add_argument("--wander", action="store_true", help="also print the pulse-width wander about the tone")
     args = parser.parse_args(argv)
     try:
@@ -272,7 +277,7 @@ def main(argv=None):
             if args.segments:
                 figures.update(segment_figures(table, vcore, args.start, args.stop))
             if args.dead_time:
-                figures["dead_time_ns_min"] = least_dead_time_ns(table, args.start, args.stop)
+                figures["dead_time_ns_min"], figures["dead_time_ns_max"] = dead_time_range_ns(table, args.start, args.stop)
             if args.wander:
                 starts, widths = pulse_widths(table["time"], table["sw"], vdd, args.start, args.stop)
                 figures["wander_ns"] = wander_ns(starts, widths, TONE_HZ)
@@ -298,6 +303,7 @@ def main(argv=None):
                                        ("three", three, (args.three_start, args.three_stop))):
                 load, supplied, _ = load_and_supply(half, *window)
                 figures[f"efficiency_{name}_pct"] = 100 * load / supplied
+                figures[f"speaker_dc_{name}_pct"] = speaker_dc_pct(half, *window, load)
             figures.update(segment_figures(table, vcore, args.start, args.stop, "segments_one"))
             figures.update(segment_figures(three, vcore, args.three_start, args.three_stop, "segments_three"))
         else:

@@ -10,7 +10,7 @@ from .loop import simulate, speaker_response, thd_n
 
 # Pulse widths of eff_2mw wander from cycle to cycle, once the tone and its first seven harmonics
 # are taken out, by 1.08 ns (ff_hot) to 2.79 ns (ss_hot) rms, against about 0.2 ns from the
-# sampled loop (model_check at each corner, extracted core). The worst enters THD+N as width jitter.
+# sampled loop (the 2 mW whole-circuit deck at each corner, extracted core). The worst enters THD+N as width jitter.
 PULSE_WANDER = 2.8e-9
 
 NOISE_BAND = (20.0, 20e3)

@@ -103,6 +103,17 @@ def test_efficiency_of_a_known_stage():
     assert figures["switching_khz"] == pytest.approx(1000, abs=5)
 
 
+@pytest.mark.parametrize("offset", [0.02, -0.02])
+def test_speaker_dc_power_is_a_share_of_the_speaker_power(offset):
+    # 20 mV on 32 ohm is 12.5 uW against 2 mW of tone, 0.625 %, whatever its sign
+    table = synthetic_stage(power=2e-3)
+    table["spk"] = table["spk"] + offset
+    load = 2e-3 + offset**2 / measure.SPEAKER_OHM
+    figures = measure.efficiency_figures(table, 30e-6, 230e-6, 3.3)
+    assert figures["speaker_dc_pct"] == pytest.approx(100 * 12.5e-6 / load, rel=1e-3)
+    assert measure.efficiency_figures(synthetic_stage(power=2e-3), 30e-6, 230e-6, 3.3)["speaker_dc_pct"] < 1e-6
+
+
 def test_gain_sign_follows_the_larger_side():
     table = synthetic_stage(gain=+2.0)
     assert measure.efficiency_figures(table, 30e-6, 230e-6, 3.3)["gain_db"] == pytest.approx(2.0, abs=1e-3)
@@ -187,15 +198,24 @@ def test_overlap_reads_negative():
     assert measure.dead_times(t, drive_p, drive_n, 1e-6, 3e-6).min() == pytest.approx(-1e-9, abs=0.1e-9)
 
 
-def test_least_dead_time_takes_the_worst_segment_in_either_order():
+def test_dead_time_range_takes_the_worst_segments_in_either_order():
     table = {}
-    for segment, (rise, fall) in zip((1, 2, 3), ((6e-9, 6e-9), (4.5e-9, 6e-9), (6e-9, 8e-9))):
+    for segment, (rise, fall) in zip((1, 2, 3), ((6e-9, 6e-9), (4.5e-9, 6e-9), (6e-9, 7.5e-9))):
         t, table[f"ovp{segment}"], table[f"ovn{segment}"] = gate_drives(rise, fall)
     table["time"] = t
-    assert measure.least_dead_time_ns(table, 1e-6, 3e-6) == pytest.approx(4.5, abs=0.1)
-    table["ovp1"], table["ovp2"] = table["ovp2"], table["ovp1"]
-    table["ovn1"], table["ovn2"] = table["ovn2"], table["ovn1"]
-    assert measure.least_dead_time_ns(table, 1e-6, 3e-6) == pytest.approx(4.5, abs=0.1)
+    assert measure.dead_time_range_ns(table, 1e-6, 3e-6) == pytest.approx((4.5, 7.5), abs=0.1)
+    table["ovp1"], table["ovp2"], table["ovp3"] = table["ovp3"], table["ovp1"], table["ovp2"]
+    table["ovn1"], table["ovn2"], table["ovn3"] = table["ovn3"], table["ovn1"], table["ovn2"]
+    assert measure.dead_time_range_ns(table, 1e-6, 3e-6) == pytest.approx((4.5, 7.5), abs=0.1)
+
+
+def test_longest_dead_time_is_the_later_turn_on_not_the_earlier():
+    t, drive_p, drive_n = gate_drives(3e-9, 9e-9)
+    table = {"time": t, "ovp1": drive_p, "ovn1": drive_n}
+    for segment in (2, 3):
+        table[f"ovp{segment}"] = np.full_like(t, -1.0)
+        table[f"ovn{segment}"] = np.full_like(t, -1.0)
+    assert measure.dead_time_range_ns(table, 1e-6, 3e-6) == pytest.approx((3.0, 9.0), abs=0.1)
 
 
 def test_dead_time_without_switching_fails():
@@ -205,7 +225,7 @@ def test_dead_time_without_switching_fails():
         table[f"ovp{segment}"] = np.full_like(t, -1.0)
         table[f"ovn{segment}"] = np.full_like(t, 1.0)
     with pytest.raises(measure.MeasureError):
-        measure.least_dead_time_ns(table, 1e-6, 3e-6)
+        measure.dead_time_range_ns(table, 1e-6, 3e-6)
 
 
 def test_missing_table_fails(tmp_path):
@@ -427,3 +447,20 @@ def test_loss_halves_print_their_own_efficiency(tmp_path, monkeypatch, capsys, o
         load, supplied, _ = measure.load_and_supply(table, 30e-6, 230e-6)
         assert float(printed[f"efficiency_{name}_pct"]) == pytest.approx(100 * load / supplied, rel=1e-5)
     assert (float(printed["efficiency_one_pct"]) > float(printed["efficiency_three_pct"])) == (one < three)
+
+
+@pytest.mark.parametrize("offset_one, offset_three", [(0.01, 0.0), (0.0, -0.01)])
+def test_loss_halves_print_their_own_speaker_dc_power(tmp_path, monkeypatch, capsys, offset_one, offset_three):
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    monkeypatch.setenv("SIGNOFF_VCORE", "1.8")
+    tables = {"one": half_table(0.3e-3, 1), "three": half_table(0.5e-3, 3)}
+    tables["one"]["spk"] = tables["one"]["spk"] + offset_one
+    tables["three"]["spk"] = tables["three"]["spk"] + offset_three
+    write_halves(tmp_path, tables)
+    assert measure.main(["stage_loss", *HALF_WINDOWS, "--dir", str(tmp_path / "one"),
+                         "--three-dir", str(tmp_path / "three")]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    # 10 mV on 32 ohm is 3.125 uW against 0.2 mW of tone
+    for name, offset in (("one", offset_one), ("three", offset_three)):
+        expected = 100 * 3.125e-6 / (0.2e-3 + 3.125e-6) if offset else 0.0
+        assert float(printed[f"speaker_dc_{name}_pct"]) == pytest.approx(expected, rel=2e-3, abs=1e-6)

@@ -1,4 +1,4 @@
-"""The model and model_check commands: their decks and their failures."""
+"""The model and eff_2mw commands: their decks and their failures."""
 import os
 import sys
 
@@ -7,10 +7,10 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import decks  # noqa: E402
 import model_run as command  # noqa: E402
-import model_check  # noqa: E402
+import eff_2mw  # noqa: E402
 
 
-@pytest.mark.parametrize("bench", [command, model_check])
+@pytest.mark.parametrize("bench", [command, eff_2mw])
 def test_every_deck_flattens_with_header_and_cells_after_its_title(bench):
     built = decks.project_decks(bench.DECKS, "/h/header.spice", "/h/cells.spice")
     assert set(built) == set(bench.DECKS)
@@ -20,7 +20,7 @@ def test_every_deck_flattens_with_header_and_cells_after_its_title(bench):
         assert "$ROOT" not in text, name
 
 
-@pytest.mark.parametrize("bench", [command, model_check])
+@pytest.mark.parametrize("bench", [command, eff_2mw])
 def test_command_fails_without_its_header(bench, monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     assert bench.main() == 1
@@ -48,3 +48,44 @@ def test_failure_reads_errors_not_figures_named_after_them(tmp_path, log, failed
     path = tmp_path / "run.log"
     path.write_text(log)
     assert (decks.failure(str(path), 0) is not None) == failed
+
+
+def test_runs_go_one_at_a_time(tmp_path, monkeypatch):
+    started = []
+
+    class Recorder:
+        def __init__(self, args, cwd, stdout, stderr):
+            started.append(cwd)
+            stdout.write("done\n")
+            self.returncode = 0
+
+    monkeypatch.setattr(decks.subprocess, "run", lambda args, cwd, stdout, stderr: Recorder(args, cwd, stdout, stderr))
+    logs = decks.run_decks({"first": "a\n.end\n", "second": "b\n.end\n"}, str(tmp_path))
+    assert started == [str(tmp_path / "first"), str(tmp_path / "second")]
+    assert set(logs) == {"first", "second"}
+
+
+def test_a_failed_run_stops_the_runs_after_it(tmp_path, monkeypatch):
+    started = []
+
+    def fake_run(args, cwd, stdout, stderr):
+        started.append(cwd)
+        stdout.write("Error: unknown subckt\n")
+        return type("Done", (), {"returncode": 0})()
+
+    monkeypatch.setattr(decks.subprocess, "run", fake_run)
+    with pytest.raises(decks.DeckError, match="first"):
+        decks.run_decks({"first": "a\n.end\n", "second": "b\n.end\n"}, str(tmp_path))
+    assert started == [str(tmp_path / "first")]
+
+
+def test_eff_2mw_reads_the_rail_bounce_from_its_deck(tmp_path, monkeypatch):
+    def fake_measure(command, capture_output, text):
+        return type("Done", (), {"returncode": 0, "stderr": "", "stdout": "efficiency_pct = 70\nload_power_mw = 2\n"
+                                 "segments_min = 2\nsegments_max = 2\ndead_time_ns_min = 5\nwander_ns = 1\n"})()
+
+    monkeypatch.setattr(eff_2mw.subprocess, "run", fake_measure)
+    figures = eff_2mw.measured(str(tmp_path), "rail_mean = 3.3\nrail_bounce_mv = 42.5\n")
+    assert figures["rail_bounce_mv"] == 42.5 and figures["efficiency_pct"] == 70
+    with pytest.raises(decks.DeckError):
+        eff_2mw.measured(str(tmp_path), "rail_mean = 3.3\n")
