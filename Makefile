@@ -50,8 +50,9 @@ flow:
 tolerance: all
 	python3 tools/tolerance.py -j 5
 
-# One job a core: the loss bench runs its two halves at once, so its four corners alone start eight
-# ngspice runs. signoff starts benches in the order of their names, so they follow the efficiency decks.
+# One job a core: every command bench runs its decks one at a time, so a job is one ngspice run.
+# signoff starts benches in the order of their names, not of their length, so loss_0p2mw and model
+# start after the efficiency decks and the short benches that sort before them.
 JOBS ?= $(shell nproc)
 
 # signoff exits 0 on PASS and OPEN, non-zero on FAIL and ERROR

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """loss_0p2mw: stage loss at 0.2 mW with one segment forced and with three, and their ratio.
 
-The two halves are fresh ngspice runs of benches/loss_0p2mw.sp, made at the same time from the
+The two halves are fresh ngspice runs of benches/loss_0p2mw.sp, made one after the other from the
 header and cells that signoff gives this command: the deck as written holds one segment, and its
 copy with mode1_v=1 holds three. Each writes wave.dat in a folder of its own, and benches/measure.py
 reads the stage loss over the same window of both.

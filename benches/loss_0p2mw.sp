@@ -1,6 +1,6 @@
 loss_0p2mw: one half of the stage-loss measure at 0.2 mW, one segment forced as written
-* benches/loss_0p2mw.py runs this deck twice at once, as written (one segment) and with mode1_v=1
-* (three segments); d_cosim keeps its state across reset, so each half is a fresh ngspice run.
+* benches/loss_0p2mw.py runs this deck twice, one run after the other, as written (one segment) and
+* with mode1_v=1 (three segments); d_cosim keeps its state across reset, so each half is a fresh run.
 * amp lands on 0.2 mW in the one-segment window at tt: 0.1164 V gave 0.1813 mW in the clean run of
 * commit 039a0ca (extracted core, trtol 1, 2 ns step), and power goes with the square of amp
 .param amp=0.1223 offset=0 mode1_v=0 mode0_v=1 mode1_at=1
