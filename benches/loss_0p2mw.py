@@ -14,17 +14,23 @@ import sys
 from decks import ROOT, DeckError, environment, failure, flattened, run_decks, with_header  # noqa: F401
 
 DECK = os.path.join(ROOT, "benches", "loss_0p2mw.sp")
-HALVES = {"one": "0", "three": "1"}
+# the one-segment half holds the speaker power, which moved 0.00105 mW at ss_hot at trtol 2, so it
+# keeps trtol 1; the three-segment half holds only the ratio's denominator, which agreed within
+# 0.08 point at trtol 2 at every corner
+HALVES = {"one": ("0", "1"), "three": ("1", "2")}
 WINDOW = ("30e-6", "230e-6")
 
 
-def half_deck(deck, half, mode1_v, header, netlist):
-    """The deck with signoff's header and cells after its title, and mode1_v set."""
+def half_deck(deck, half, mode1_v, header, netlist, xtrtol="1"):
+    """The deck with signoff's header and cells after its title, mode1_v and its xtrtol set."""
     title, body = deck.split("\n", 1)
     title = title.split(",")[0] + f", {half}-segment half"
     body, count = re.subn(r"(^\.param\b.*\bmode1_v=)\S+", rf"\g<1>{mode1_v}", body, flags=re.M)
     if count != 1:
         raise DeckError(f"the deck sets mode1_v {count} times, not once")
+    body, count = re.subn(r"^(\.option\s+xtrtol=)\S+", rf"\g<1>{xtrtol}", body, flags=re.M | re.I)
+    if count != 1:
+        raise DeckError(f"the deck sets xtrtol {count} times, not once")
     return with_header(f"{title}\n{body}", header, netlist)
 
 
@@ -32,8 +38,8 @@ def main():
     try:
         header, netlist, run_dir = environment()
         deck = flattened(DECK)
-        run_decks({half: half_deck(deck, half, mode1_v, header, netlist) for half, mode1_v in HALVES.items()},
-                  run_dir)
+        run_decks({half: half_deck(deck, half, mode1_v, header, netlist, xtrtol)
+                   for half, (mode1_v, xtrtol) in HALVES.items()}, run_dir)
     except DeckError as error:
         print(f"loss_0p2mw: {error}", file=sys.stderr)
         return 1

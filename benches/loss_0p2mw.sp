@@ -5,7 +5,8 @@ loss_0p2mw: one half of the stage-loss measure at 0.2 mW, one segment forced as 
 * commit 039a0ca (extracted core, trtol 1, 2 ns step), and power goes with the square of amp
 .param amp=0.1223 offset=0 mode1_v=0 mode0_v=1 mode1_at=1
 * At trtol 7 the ratio read 0.8 point under trtol 1 at ss_hot, so this deck keeps the trtol of 1 that
-* ngspice sets for XSPICE devices; the first xtrtol given is the one taken. At trtol 1 with a 50 ns
+* ngspice sets for XSPICE devices, and benches/loss_0p2mw.py sets 2 in the three-segment half only;
+* the first xtrtol given is the one taken. At trtol 1 with a 50 ns
 * step limit the deck stopped at ss_hot on a timestep too small, so the step is held to 2 ns.
 .option xtrtol=1
 .include $ROOT/benches/harness.spice

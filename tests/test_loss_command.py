@@ -29,7 +29,7 @@ def test_a_missing_include_fails(tmp_path):
         command.flattened(f"{root}/benches/top.sp", root)
 
 
-DECK = "loss: a deck, one segment\n.param amp=0.1 mode1_v=0 mode0_v=1\n.tran 5n 230u\n"
+DECK = "loss: a deck, one segment\n.param amp=0.1 mode1_v=0 mode0_v=1\n.option xtrtol=1\n.tran 5n 230u\n"
 
 
 def test_three_segment_half_sets_mode1_after_the_header_and_cells():
@@ -46,14 +46,29 @@ def test_one_segment_half_keeps_mode1_low():
     assert ".param amp=0.1 mode1_v=0 mode0_v=1" in text.splitlines()
 
 
-@pytest.mark.parametrize("deck", ["t\n.param amp=0.1\n", "t\n.param mode1_v=0\n.param mode1_v=1\n"])
+def test_each_half_takes_its_own_trtol():
+    (one_mode, one_trtol), (three_mode, three_trtol) = command.HALVES["one"], command.HALVES["three"]
+    one = command.half_deck(DECK, "one", one_mode, "h", "c", one_trtol)
+    three = command.half_deck(DECK, "three", three_mode, "h", "c", three_trtol)
+    assert ".option xtrtol=1" in one.splitlines() and ".option xtrtol=2" not in one
+    assert ".option xtrtol=2" in three.splitlines() and ".option xtrtol=1" not in three
+
+
+@pytest.mark.parametrize("deck", ["t\n.param mode1_v=0\n", "t\n.param mode1_v=0\n.option xtrtol=1\n.option xtrtol=1\n"])
+def test_a_deck_that_does_not_set_xtrtol_once_fails(deck):
+    with pytest.raises(command.DeckError):
+        command.half_deck(deck, "three", "1", "h", "c", "2")
+
+
+@pytest.mark.parametrize("deck", ["t\n.param amp=0.1\n.option xtrtol=1\n",
+                                  "t\n.param mode1_v=0\n.param mode1_v=1\n.option xtrtol=1\n"])
 def test_a_deck_that_does_not_set_mode1_once_fails(deck):
     with pytest.raises(command.DeckError):
         command.half_deck(deck, "one", "0", "h", "c")
 
 
 def test_the_project_deck_flattens_and_sets_mode1_once():
-    text = command.half_deck(command.flattened(command.DECK), "three", "1", "h", "c")
+    text = command.half_deck(command.flattened(command.DECK), "three", "1", "h", "c", "1")
     assert "$ROOT" not in text
     params = [line for line in text.splitlines() if line.startswith(".param") and "mode1_v=" in line]
     assert len(params) == 1 and " mode1_v=1 " in params[0]
