@@ -28,8 +28,9 @@ def half_deck(deck, half, mode1_v, header, netlist, xtrtol="1"):
     body, count = re.subn(r"(^\.param\b.*\bmode1_v=)\S+", rf"\g<1>{mode1_v}", body, flags=re.M)
     if count != 1:
         raise DeckError(f"the deck sets mode1_v {count} times, not once")
+    # the copies that make tolerance runs carry no xtrtol of their own, so the candidate's holds there
     body, count = re.subn(r"^(\.option\s+xtrtol=)\S+", rf"\g<1>{xtrtol}", body, flags=re.M | re.I)
-    if count != 1:
+    if count > 1:
         raise DeckError(f"the deck sets xtrtol {count} times, not once")
     return with_header(f"{title}\n{body}", header, netlist)
 

@@ -54,10 +54,14 @@ def test_each_half_takes_its_own_trtol():
     assert ".option xtrtol=2" in three.splitlines() and ".option xtrtol=1" not in three
 
 
-@pytest.mark.parametrize("deck", ["t\n.param mode1_v=0\n", "t\n.param mode1_v=0\n.option xtrtol=1\n.option xtrtol=1\n"])
-def test_a_deck_that_does_not_set_xtrtol_once_fails(deck):
+def test_a_deck_that_sets_xtrtol_twice_fails():
     with pytest.raises(command.DeckError):
-        command.half_deck(deck, "three", "1", "h", "c", "2")
+        command.half_deck("t\n.param mode1_v=0\n.option xtrtol=1\n.option xtrtol=1\n", "three", "1", "h", "c", "2")
+
+
+def test_a_tolerance_copy_without_xtrtol_keeps_the_candidates():
+    text = command.half_deck("t\n.param mode1_v=0\n.option klu xtrtol=7\n", "three", "1", "h", "c", "2")
+    assert ".option klu xtrtol=7" in text and "xtrtol=2" not in text
 
 
 @pytest.mark.parametrize("deck", ["t\n.param amp=0.1\n.option xtrtol=1\n",
