@@ -242,6 +242,45 @@ def quiescent_figures(table, start, stop, vdd, vcore):
     return {"supply_current_ma": 1e3 * current, "stored_energy_nj": 1e9 * stored}
 
 
+STARTUP_COLUMNS = QUIESCENT_COLUMNS + ["sw"]
+CARRIER_PERIOD = 1e-6
+
+
+def settled_window(t, spk, after, stop, band, period=CARRIER_PERIOD, shortest=20e-6):
+    """Whole carrier periods that end at stop and start once the speaker stays inside the band."""
+    outside = np.nonzero((np.abs(spk) > band) & (t <= stop))[0]
+    if len(outside) and t[outside[-1]] >= stop - shortest:
+        raise MeasureError(f"the speaker is still outside {1e3 * band:g} mV at {1e6 * t[outside[-1]]:g} us")
+    settled = max(after, t[outside[-1] + 1] if len(outside) else t[0])
+    periods = int(np.floor((stop - settled) / period + 1e-9))
+    if periods * period < shortest:
+        raise MeasureError(f"the speaker settles at {1e6 * settled:g} us, too late for a window before {1e6 * stop:g} us")
+    return settled, stop - periods * period
+
+
+def startup_figures(table, stop, vdd, vcore, band):
+    """Largest speaker excursion, first switching edge, and the quiescent figures once settled."""
+    t = table["time"]
+    edges = rising_edges(t, table["sw"], 0.25 * vdd, 0.75 * vdd)
+    if len(edges) == 0:
+        raise MeasureError("the switch node never switched")
+    release = edges[0]
+    settled, start = settled_window(t, table["spk"], release, stop, band)
+    figures = quiescent_figures(table, start, stop, vdd, vcore)
+    load = mean(t, table["spk"] ** 2 / SPEAKER_OHM, start, stop)
+    supplied = mean(t, supply_power(table), start, stop)
+    if supplied <= 0:
+        raise MeasureError(f"supply power {supplied:g} W over the window is not positive")
+    figures.update({
+        "pop_mv": 1e3 * float(np.max(np.abs(table["spk"][t <= stop]))),
+        "release_us": 1e6 * release,
+        "settled_us": 1e6 * settled,
+        "window_start_us": 1e6 * start,
+        "window_dissipation_pct": 100 * load / supplied,
+    })
+    return figures
+
+
 def stage_loss(table, start, stop):
     """pvdd power less the power that the switch node delivers into the filter, uncorrected."""
     t = table["time"]
@@ -255,8 +294,8 @@ def print_figures(figures):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("figure", choices=["efficiency", "stage_loss", "quiescent"])
-    parser.add_argument("--start", type=float, required=True)
+    parser.add_argument("figure", choices=["efficiency", "stage_loss", "quiescent", "startup"])
+    parser.add_argument("--start", type=float)
     parser.add_argument("--stop", type=float, required=True)
     parser.add_argument("--three-start", type=float, help="stage_loss: window of the three-segment half")
     parser.add_argument("--three-stop", type=float)
@@ -265,11 +304,14 @@ def main(argv=None):
     parser.add_argument("--segments", action="store_true", help="also print the segment count in the window")
     parser.add_argument("--dead-time", action="store_true", help="also print the least and longest dead time at the power gates")
     parser.add_argument("--wander", action="store_true", help="also print the pulse-width wander about the tone")
+    parser.add_argument("--band", type=float, default=2e-3, help="startup: speaker level that counts as settled, in V")
     args = parser.parse_args(argv)
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
         vcore = float(os.environ["SIGNOFF_VCORE"])
         path = os.path.join(args.dir, "wave.dat")
+        if args.start is None and args.figure != "startup":
+            raise MeasureError(f"{args.figure} needs --start")
         if args.figure == "efficiency":
             needed = EFFICIENCY_COLUMNS + (SEGMENT_COLUMNS if args.segments else []) + (DEAD_TIME_COLUMNS if args.dead_time else [])
             table = read_table(path, needed)
@@ -306,6 +348,10 @@ def main(argv=None):
                 figures[f"speaker_dc_{name}_pct"] = speaker_dc_pct(half, *window, load)
             figures.update(segment_figures(table, vcore, args.start, args.stop, "segments_one"))
             figures.update(segment_figures(three, vcore, args.three_start, args.three_stop, "segments_three"))
+        elif args.figure == "startup":
+            table = read_table(path, STARTUP_COLUMNS + SEGMENT_COLUMNS)
+            figures = startup_figures(table, args.stop, vdd, vcore, args.band)
+            figures.update(segment_figures(table, vcore, figures["window_start_us"] * 1e-6, args.stop))
         else:
             table = read_table(path, QUIESCENT_COLUMNS + SEGMENT_COLUMNS)
             figures = quiescent_figures(table, args.start, args.stop, vdd, vcore)

@@ -5,14 +5,19 @@ xbias avdd avss ib_amp ib_cmp ib_pk ib_thr bias_gen
 xref avdd avss vcm vth tap1_h tap0_h trim2_h trim1_h trim0_h ref_ladder
 
 * modulator
-xint avdd avss in sw vcm vint ib_amp integrator
+* The integrator level is opened here so that the release cell reaches the summing node.
+xint_amp avdd avss vcm sum vint ib_amp int_amp
+xint avss in sw sum vint vcm integrator_passives
 xcmp avdd avss vint carrier cmp ib_cmp pwm_comparator
 xnov avdd avss cmp hi lo nonoverlap
 
 * power stage
-xseg1 pvdd pvss hi lo en0_h sw segment
-xseg2 pvdd pvss hi lo en1_h sw segment
-xseg3 pvdd pvss hi lo en2_h sw segment
+xseg1 pvdd pvss hi lo en0_g sw segment
+xseg2 pvdd pvss hi lo en1_g sw segment
+xseg3 pvdd pvss hi lo en2_g sw segment
+
+* quiet start: stage held off and integrator held until the bias runs
+xrel avdd avss ib_amp hi lo en2_h en1_h en0_h en2_g en1_g en0_g sum release
 
 * level sensing
 xpk avdd avss in vcm vpk ib_pk peak_detector
@@ -75,6 +80,9 @@ clo lo avss 60f
 cen2 en2_h avss 40f
 cen1 en1_h avss 40f
 cen0 en0_h avss 40f
+cen2_g en2_g avss 20f
+cen1_g en1_g avss 20f
+cen0_g en0_g avss 20f
 cvpk vpk avss 10f
 cvth vth avss 20f
 cvcm vcm avss 50f

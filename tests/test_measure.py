@@ -464,3 +464,76 @@ def test_loss_halves_print_their_own_speaker_dc_power(tmp_path, monkeypatch, cap
     for name, offset in (("one", offset_one), ("three", offset_three)):
         expected = 100 * 3.125e-6 / (0.2e-3 + 3.125e-6) if offset else 0.0
         assert float(printed[f"speaker_dc_{name}_pct"]) == pytest.approx(expected, rel=2e-3, abs=1e-6)
+
+
+def startup_table(release=60e-6, kick=-0.05, bounce=0.02, offset=0.0, stop=120e-6):
+    """Stage off until release, then 1 MHz switching; the speaker rings down from a kick."""
+    t = grid(stop=stop)
+    ring = np.where(t < 10e-6, kick, 0.0) + np.where((t >= 10e-6) & (t < 20e-6), bounce, 0.0)
+    table = quiet_table(pvdd_w=0.33e-3, vcore_w=0.18e-3)
+    table = {name: np.interp(t, table["time"], values) if name != "time" else t for name, values in table.items()}
+    table["spk"] = ring + offset
+    table["sw"] = np.where(t < release, 1.65, np.where((t * 1e6) % 1.0 < 0.5, 3.3, 0.0))
+    zero = np.zeros_like(t)
+    table.update(seg2=zero, seg1=zero, seg0=np.full_like(t, 1.8))
+    return table
+
+
+@pytest.mark.parametrize("kick, bounce", [(-0.05, 0.02), (0.02, -0.05), (0.05, -0.02)])
+def test_pop_is_the_largest_excursion_of_either_sign(kick, bounce):
+    figures = measure.startup_figures(startup_table(kick=kick, bounce=bounce), 120e-6, 3.3, 1.8, 2e-3)
+    assert figures["pop_mv"] == pytest.approx(50.0, rel=1e-6)
+
+
+def test_release_is_the_first_rising_switch_edge():
+    figures = measure.startup_figures(startup_table(release=60.2e-6), 120e-6, 3.3, 1.8, 2e-3)
+    assert figures["release_us"] == pytest.approx(61.0, abs=0.01)
+
+
+def test_settled_window_opens_after_release_on_whole_periods():
+    # 59.4 us from the release to the end leaves 59 whole periods, ending at the end
+    figures = measure.startup_figures(startup_table(release=60.2e-6, stop=121e-6), 120.4e-6, 3.3, 1.8, 2e-3)
+    assert figures["settled_us"] == pytest.approx(61.0, abs=0.01)
+    assert figures["window_start_us"] == pytest.approx(61.4, abs=1e-6)
+    assert figures["supply_current_ma"] == pytest.approx(0.1 + 0.1, rel=1e-6)
+
+
+def test_window_opens_only_once_the_speaker_stays_in_the_band():
+    table = startup_table(release=5e-6)
+    figures = measure.startup_figures(table, 120e-6, 3.3, 1.8, 2e-3)
+    assert figures["settled_us"] == pytest.approx(20.0, abs=0.01)
+    assert figures["window_start_us"] == pytest.approx(20.0, abs=0.01)
+
+
+def test_speaker_that_settles_too_late_fails():
+    table = startup_table(release=5e-6)
+    table["spk"] = table["spk"] + np.where(table["time"] > 110e-6, 0.01, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.startup_figures(table, 120e-6, 3.3, 1.8, 2e-3)
+
+
+def test_window_dissipation_is_speaker_power_over_supply_power():
+    # 1 mV held on 32 ohm is 31.25 nW against 0.51 mW drawn, 6.1e-3 %
+    table = startup_table(offset=1e-3)
+    figures = measure.startup_figures(table, 120e-6, 3.3, 1.8, 2e-3)
+    assert figures["window_dissipation_pct"] == pytest.approx(100 * 1e-6 / 32 / 0.51e-3, rel=1e-6)
+
+
+def test_stage_that_never_switches_fails():
+    table = startup_table()
+    table["sw"] = np.full_like(table["time"], 1.65)
+    with pytest.raises(measure.MeasureError):
+        measure.startup_figures(table, 120e-6, 3.3, 1.8, 2e-3)
+
+
+def test_startup_command_needs_the_switch_node(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    monkeypatch.setenv("SIGNOFF_VCORE", "1.8")
+    table = startup_table()
+    arguments = ["startup", "--stop", "120e-6", "--dir", str(tmp_path)]
+    write_table(str(tmp_path / "wave.dat"), table)
+    assert measure.main(arguments) == 0
+    assert "pop_mv = 50" in capsys.readouterr().out
+    del table["sw"]
+    write_table(str(tmp_path / "wave.dat"), table)
+    assert measure.main(arguments) == 1
