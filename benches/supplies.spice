@@ -18,3 +18,8 @@ xpin_vcore vcore_b vcore pin
 xpin_pvss 0 pvss pin
 xpin_avss 0 avss pin
 .include $ROOT/benches/pin.spice
+
+* Decks with the rails already up start from the state that the chip holds long after power-up:
+* the bias generator running and the release timer run out. Left to the operating point, the bias
+* can settle at zero current, and the stage then waits about 36 us at tt for the timer.
+.ic v(xdut.xbias.vn)={avdd_from*0.9} v(xdut.xrel.timer)={avdd_from*vdd}

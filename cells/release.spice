@@ -38,9 +38,26 @@ xarm_n2 arm idle avss avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.2
 xarm_p1 arm done_b arm_a avdd sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=0.5 ad=0.72 as=0.72 pd=5.58 ps=5.58 $ static, minimum
 xarm_p2 arm_a idle avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=0.5 ad=0.72 as=0.72 pd=5.58 ps=5.58 $ static, minimum
 
+* low phase while held, and the same a quarter period late
+* The stage must start in the middle of a low phase, where the carrier peaks and the inductor
+* current of a settled 50 % duty crosses zero. Started at the edge of the phase, it kicked the
+* speaker by 28 mV at tt.
+xlh_na lo_hold_b lo lh_s avss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked pair, light load on lo
+xlh_nb lh_s hold avss avss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked pair
+xlh_pa lo_hold_b lo avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load on lo
+xlh_pb lo_hold_b hold avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
+xlh_n lo_hold lo_hold_b avss avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the delay and the copy
+xlh_p lo_hold lo_hold_b avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=0.5 ad=0.72 as=0.72 pd=5.58 ps=5.58 $ drives the delay and the copy
+xdelay_r lo_hold lo_rc avss sky130_fd_pr__res_high_po w=0.69 l=846.4 $ 400 kohm
+xdelay_c lo_rc avss sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5 $ 0.84 pF, half of avdd about 250 ns after lo rises
+xdelay_n lo_rc lo_hold_b avss avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties the capacitor in each high phase, so every delay starts from zero
+xls1_n lo_rc_b lo_rc avss avss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, so the slow edge draws little through both
+xls1_p lo_rc_b lo_rc avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1.2 l=4 ad=0.35 as=0.35 pd=3.98 ps=3.98 $ three times the nfet, threshold near half of avdd
+xls2_n lo_late lo_rc_b avss avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
+xls2_p lo_late lo_rc_b avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=0.5 ad=0.72 as=0.72 pd=5.58 ps=5.58 $ minimum
+
 * two latches clocked by the phases
-* The first takes arm during a high phase and the second passes it on when the low side next
-* turns on, so the stage always starts at a carrier crossing with a whole low phase.
+* The first takes arm during a high phase and the second passes it on in the next low phase.
 xset1_na set1_b arm set1_s avss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked pair, one inverter of 1 um
 xset1_nb set1_s hi avss avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load on the phase
 xset1_pa set1_b arm avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=0.5 ad=0.72 as=0.72 pd=5.58 ps=5.58 $ minimum
@@ -53,10 +70,12 @@ xmaster_b_na master_b master master_b_s avss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=
 xmaster_b_nb master_b_s arm avss avss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked pair, one inverter of 1 um
 xmaster_b_pa master_b master avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=0.5 ad=0.72 as=0.72 pd=5.58 ps=5.58 $ minimum
 xmaster_b_pb master_b arm avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=0.5 ad=0.72 as=0.72 pd=5.58 ps=5.58 $ minimum
-xset2_na set2_b master set2_s avss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked pair, one inverter of 1 um
-xset2_nb set2_s lo avss avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load on the phase
+xset2_na set2_b master set2_s avss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ stack of three, one inverter of 1 um
+xset2_nb set2_s lo_hold set2_t avss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ stack of three, one inverter of 1 um
+xset2_nc set2_t lo_late avss avss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ stack of three, one inverter of 1 um
 xset2_pa set2_b master avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=0.5 ad=0.72 as=0.72 pd=5.58 ps=5.58 $ minimum
-xset2_pb set2_b lo avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load on the phase
+xset2_pb set2_b lo_hold avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=0.5 ad=0.72 as=0.72 pd=5.58 ps=5.58 $ minimum
+xset2_pc set2_b lo_late avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=0.5 ad=0.72 as=0.72 pd=5.58 ps=5.58 $ minimum
 xslave_na go set2_b slave_s avss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked pair, one inverter of 1 um
 xslave_nb slave_s hold avss avss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked pair, one inverter of 1 um
 xslave_pa go set2_b avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=0.5 ad=0.72 as=0.72 pd=5.58 ps=5.58 $ minimum
@@ -91,10 +110,10 @@ xbuf0_p en0 en0_b avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=0.5 ad=0.72 as=
 * a resistor equal to R2, so the modulator runs at its own operating point and the stage takes
 * over at 50 % duty. The copy goes to high impedance once the stage runs, and the resistor then
 * carries no current.
-xcopy_p1 copy_p lo avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load on lo
+xcopy_p1 copy_p lo_hold avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
 xcopy_p2 copy go copy_p avdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off once the stage runs
 xcopy_n2 copy hold copy_n avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off once the stage runs
-xcopy_n1 copy_n lo avss avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load on lo
+xcopy_n1 copy_n lo_hold avss avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
 xr3 copy sum avss sky130_fd_pr__res_high_po w=0.69 l=846.4 $ 400 kohm, equal to R2
 
 * wire loads
@@ -105,4 +124,6 @@ cw4 arm avss 3f
 cw5 go avss 5f
 cw6 hold avss 3f
 cw7 copy avss 3f
+cw8 lo_hold avss 3f
+cw9 lo_late avss 2f
 .ends release
