@@ -3,8 +3,8 @@ quiescent: start-up from a 100 us avdd ramp with vcore 40 us late, no input, aut
 .include $ROOT/benches/harness.spice
 .param avdd_from=0 core_from=0 rail_ramp=100u core_delay=40u
 * pvdd is up from the start. With the blocking capacitor at mid-rail, a pvdd ramp from zero would
-* forward the high-side drain diode into the rail and pull the speaker by more than a volt with
-* the stage off.
+* forward the high-side drain diode into the rail and discharge it through the speaker with the
+* stage off.
 * At trtol 7 with a 50 ns step limit the supply current read 12 % high at tt; a 2 ns limit brings
 * it within 0.5 % of the run at trtol 1.
 .tran 5n 200u 0 2n

@@ -189,9 +189,10 @@ Loss deck stopped at a co-simulation event at trtol 3
 
 Loss bench started after the efficiency decks
    With its two halves in one 460 us run, the loss deck at ss_cold set the length of the whole
-   configuration, which took 104 minutes on 8 cores at landing. The halves now run as two fresh runs at
-   once. signoff starts benches in the order of their names, so they still begin after the efficiency
-   decks, and the whole run took 61 minutes.
+   configuration, which took 104 minutes on 8 cores at landing. The halves then ran as two fresh runs at
+   once. signoff starts benches in the order of their names, so they still began after the efficiency
+   decks, and the whole run took 61 minutes. They now run one after the other, because a command bench
+   that starts two runs at once loads its worker's core twice.
 
 Three segments for the first clock period
    The count register powers up at 0 in the co-simulation, and the co-simulated logic first sees its
@@ -199,3 +200,22 @@ Three segments for the first clock period
    enabled all three segments for its first 0.25 us. The decode now reads every count that reset cannot
    reach as one segment, and a count of 0 can only step up. The controller's testbench checks the
    outputs in the power-up state before the first reset.
+
+Speaker kicked when the stage started at a phase edge
+   The first release cell started the stage at the rising edge of a low phase. The inductor current
+   of a settled 50 % duty is then at its negative peak, not at zero, and the speaker took a 28 mV step
+   at tt (``quiescent``, extracted core). The release now waits about 250 ns into the low phase, where
+   the carrier peaks and the current of a settled duty crosses zero, and the pop at tt is 3.6 mV.
+
+Bias at zero current in decks with the rails already up
+   Left to the operating point, the bias generator of a deck whose rails are up from t = 0 can settle
+   at zero current, and the release timer then held the stage off for about 36 us at tt. Those decks
+   now start from the state that the chip holds long after power-up, with the bias running and the
+   timer run out (an initial condition in ``benches/supplies.spice``). The start-up deck ramps avdd
+   from zero and sets neither.
+
+Speaker pulled by a pvdd ramp with the stage off
+   With the blocking capacitor started at mid-rail, as the specification's bench has it, a pvdd ramp
+   from zero forwards the high-side drain diode of every segment into the rail, which discharges the
+   capacitor through the speaker while both switches are off. The release cannot prevent it, so the start-up
+   deck keeps pvdd up from the start and ramps avdd, with vcore 40 us later.

@@ -173,8 +173,8 @@ with a failing case. No limit was eased.
      - high
      - ``loss_0p2mw`` ran its three-segment half after ``alterparam`` and ``reset``. d_cosim keeps its
        state across ``reset``, so the enables read 110 and the binding ratio was one segment over two.
-     - Two fresh ngspice runs of 230 us at once (``benches/loss_0p2mw.py``, a command bench), one with
-       one segment forced and one with three, each measured over 30 to 230 us. No deck that holds
+     - Two fresh ngspice runs of 230 us, one after the other (``benches/loss_0p2mw.py``, a command
+       bench), one with one segment forced and one with three, each measured over 30 to 230 us. No deck that holds
        d_cosim is rerun. (A single transient of 460 us with mode1 rising at 230 us did the same at
        twice the length of the longest run.)
      - ``loss_0p2mw`` prints the lowest and highest count in each window; rows
@@ -242,3 +242,55 @@ with a failing case. No limit was eased.
        ff_hot agrees with trtol 1 (efficiency within 0.5 point, dead time within 0.25 ns). The loss
        deck keeps trtol 1, because its ratio at ss_hot moved 0.8 point at 7, its speaker power at
        ss_hot 0.00105 mW at 2, and at 3 it stopped at ss_hot on a timestep too small.
+
+Review of the drawn core and the model
+--------------------------------------
+
+The drawn core and the model were read against the specification and the plan, and the clean run of
+the whole configuration on commit 6859f77 was taken apart by bench and by time. Each finding was shown
+with a failing case. No limit was eased. G2 and G6 to G9 concern the model's rows and citations and are
+open (``model_review`` in ``signoff/pending``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - G1
+     - high
+     - At power-up the switch node sat near ground while the bias and the integrator came up, which
+       kicked the speaker to -0.46 V at tt, and the quiescent window (20 to 60 us) still held the
+       start-up energy burnt in the speaker.
+     - The ``release`` cell holds both switches of every segment off and runs the integrator on a
+       copy of the switch node until the bias has run for about 80 us at tt, then starts the stage
+       in the middle of a low phase. The quiescent deck is a start-up from a 100 us avdd ramp with
+       vcore 40 us late, and opens its window once the speaker stays within 2 mV. pvdd is up from the
+       start in that deck, because with the blocking capacitor started at mid-rail a pvdd ramp from
+       zero forwards the high-side drain diode with the stage off, which no release can prevent.
+     - Rows ``startup_pop``, ``quiescent_window_dissipation`` and ``release_after_bias``, and the
+       speaker's DC power in every efficiency and loss window (``speaker_dc_20mw``,
+       ``speaker_dc_2mw``, ``speaker_dc_0p2mw_one``, ``speaker_dc_0p2mw_three``). The planted
+       ``release_ignores_bias.patch`` fails ``release_after_bias`` on the ``startup`` bench. At tt
+       (``signoff sim`` of ``quiescent`` and ``startup``, schematic): pop 3.6 mV, release at 124.7 us,
+       window from 147 us, dissipation 0.0066 % of the supply power, release 86.7 us after the bias
+       starts in every rail order, extracted core for the quiescent deck and schematic for
+       ``startup``.
+   * - G5
+     - medium
+     - The whole-circuit decks printed only the least dead time, so the 8 ns ceiling rested on
+       ``segment_block`` alone, and the floor at ff, -40 C and 3.6 V had never run with mismatch.
+     - The efficiency decks print and hold the longest dead time at the power gates, and
+       ``dead_time_spread`` runs its 8 mismatch samples at ff, -40 C and 3.6 V and at ss_hot. The
+       margins stay under 0.5 ns at both crossings. They were not widened: the delay stages of the
+       drawn non-overlap generator follow the thick-oxide devices' speed, so the spread over supply,
+       temperature and process takes about 3.6 ns of the 4 ns window, and a delay referenced to the
+       bias or a dead time that waits for the switch node would need the generator designed and
+       drawn again.
+     - Rows ``dead_time_20mw_longest``, ``dead_time_2mw_longest`` (5.74 and 5.75 ns at tt, extracted
+       core, ``signoff sim`` on commit f816950), ``dead_time_spread_floor_fast_cold`` and
+       ``dead_time_spread_ceiling_ss_hot`` with their pairs (least 4.136 ns at ff, -40 C, longest
+       7.716 ns at ss_hot over 8 samples, schematic core, ``signoff sim`` on commit 798e91a).

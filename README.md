@@ -22,6 +22,7 @@ threshold of the present segment count.
  in ──[peak_detector]──vpk──[thr_comparator]──above──► seg_ctrl (vcore, d_cosim) ◄── clk, rst_n, mode1..0
  [ref_ladder] vcm, vth (tap select, trim2..0)                │
  [bias_gen] to every analog block                            └──► tap select, en[2:0], seg2..0
+ [release] holds every segment off until the bias has run, then starts the stage in a low phase
 
  off chip:  sw ── 290 uH, 1 ohm ── filt ── 220 uF ── spk ── 32 ohm ── gnd
                                     filt ── 140 nF ── gnd
@@ -66,8 +67,8 @@ efficiency, 0.02 point of loss ratio, 0.001 mW of speaker power and 0.5 mV of sw
 | quiescent, supply current with no input | 0.147 mA | 0.179 mA | 0.133 mA | 0.162 mA | |
 
 eff_20mw holds three segments and eff_2mw two all through their windows, the loss bench's two halves
-one and three, and quiescent one. The loss bench runs its halves as two fresh ngspice runs of 230 us at
-once (`benches/loss_0p2mw.py`), each measured over 30 to 230 us. The quiescent figure leaves out the energy stored off chip. Rail bounce at 20 mW
+one and three, and quiescent one. The loss bench runs its halves as two fresh ngspice runs of 230 us,
+one after the other (`benches/loss_0p2mw.py`), each measured over 30 to 230 us. The quiescent figure leaves out the energy stored off chip. Rail bounce at 20 mW
 is 74 to 99 mV. A few edges near the tone's peaks were crossed by the solver in one
 step of about 7 ns after a quiet stretch at the 50 ns step limit, which the dead-time measure read as an
 overlap of up to 4.2 ns. With a 2 ns limit the same edge in `eff_20mw` at ff_hot gives 5.12 ns, and the
@@ -79,6 +80,27 @@ of commit 039a0ca). The 0.1223 V that this gives lands on 0.2006 mW at tt, but t
 (0.1946 mW at ss_hot to 0.2029 mW at ff_hot), more than the 4 % width of the 2 % window, so ss_hot stays
 0.7 % under its floor. An earlier input set from a run at the 50 ns step limit (0.1164 V) missed at every
 corner but tt. The row stays open with these two attempts.
+
+### Start-up
+
+The `release` cell holds both switches of every segment off until the bias has run for about 80 us at
+tt, and meanwhile closes the integrator's loop through a copy of the switch node made from the low phase,
+so the modulator waits at its own operating point. It then starts the stage about 250 ns into a low
+phase, where the inductor current of a settled 50 % duty crosses zero. The release needs no pin. The
+start-up deck (`quiescent`) ramps avdd in 100 us with vcore 40 us later and no input, and opens its
+current window once the speaker stays within 2 mV until the end at 200 us. pvdd is up from the start in
+that deck, because with the blocking capacitor started at mid-rail a pvdd ramp from zero forwards the
+high-side drain diode and discharges the capacitor through the speaker with the stage off. Decks with
+the rails up from t = 0 start with the bias running and the release timer run out.
+
+| Figure, `signoff sim` on commit f816950 | tt | ss_hot | Limit |
+|---|---|---|---|
+| speaker's largest excursion during start-up | 3.6 mV | 12.2 mV | at most 20 mV |
+| first switching edge | 124.7 us | 138.8 us | |
+| window start, speaker settled | 147 us | 168 us | |
+| speaker dissipation in the window, share of the supply power | 0.0066 % | 0.0066 % | at most 1 % |
+| supply current with no input | 0.130 mA | 0.124 mA | at most 0.5 mA |
+| release after the bias starts, every rail order (`startup`, schematic) | 86.7 us | | at least 10 us |
 
 The efficiency figures leave out body-diode reverse recovery and substrate injection during the dead
 time, because the kit's junctions carry no stored charge.
