@@ -3,7 +3,7 @@ dead time spread: the non-overlap generator driving three enabled segments, each
 .include $ROOT/cells/decap.spice
 .include $ROOT/cells/segment.spice
 
-* supplies, each through 0.1 ohm with 1 uF on the board, then a pin
+* supplies, each through 0.1 ohm with 1 uF on the board, then pins; pvdd takes two
 vavdd avdd_s 0 {vdd}
 ravdd avdd_s avdd_b 0.1
 cavdd avdd_b 0 1u
@@ -11,10 +11,10 @@ xpin_avdd avdd_b avdd pin
 vpvdd pvdd_s 0 {vdd}
 rpvdd pvdd_s pvdd_b 0.1
 cpvdd pvdd_b 0 1u
-xpin_pvdd pvdd_b pvdd pin
+xpin_pvdd pvdd_b pvdd pin_pair
 
-* returns to the board ground, each through its own pin
-xpin_pvss 0 pvss pin
+* returns to the board ground, each through pins of its own; pvss takes two
+xpin_pvss 0 pvss pin_pair
 xpin_avss 0 avss pin
 
 * the chip's supply decoupling
@@ -25,11 +25,7 @@ xdp4 pvdd pvss decap
 xdp5 pvdd pvss decap
 xdp6 pvdd pvss decap
 xdp7 pvdd pvss decap
-xdp8 pvdd pvss decap
-xdp9 pvdd pvss decap
-xdp10 pvdd pvss decap
 xda1 avdd avss decap
-xda2 avdd avss decap
 
 * comparator output: 1 MHz square with 0.5 ns edges through 1.7 kohm, the output
 * inverter of pwm_comparator at mid-swing (tt)

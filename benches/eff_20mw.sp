@@ -23,14 +23,7 @@ let ovp3 = v(pvdd) - v(xdut.xseg3.gp) - v(ref_p) + v(vtp)
 let ovn1 = v(xdut.xseg1.gn) - v(vtn)
 let ovn2 = v(xdut.xseg2.gn) - v(vtn)
 let ovn3 = v(xdut.xseg3.gn) - v(vtn)
-wrdata wave.dat sw spk filt in i_l p_pvdd p_avdd p_vcore seg2 seg1 seg0 ovp1 ovn1 ovp2 ovn2 ovp3 ovn3
-
-* supply bounce across the power stage at the chip
 let rail = v(pvdd) - v(pvss)
-meas tran rail_mean avg rail from=30u to=230u
-meas tran rail_high max rail from=30u to=230u
-meas tran rail_low min rail from=30u to=230u
-let bounce = 1000 * max(rail_high - rail_mean, rail_mean - rail_low)
-echo "rail_bounce_mv = $&bounce"
+wrdata wave.dat sw spk filt in i_l p_pvdd p_avdd p_vcore seg2 seg1 seg0 ovp1 ovn1 ovp2 ovn2 ovp3 ovn3 rail
 .endc
 .end

@@ -162,6 +162,21 @@ def dead_time_range_ns(table, start, stop):
 DEAD_TIME_COLUMNS = [f"{side}{segment}" for segment in (1, 2, 3) for side in ("ovp", "ovn")]
 
 
+def rail_bounce(t, rail, start, stop):
+    """Largest excursion of the rail from its mean over the window, and its peak to peak, in mV."""
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"no rail samples between {start:g} and {stop:g} s")
+    average = mean(t, rail, start, stop)
+    if average <= 0:
+        raise MeasureError(f"rail mean {average:g} V is not a supply")
+    high, low = rail[inside].max(), rail[inside].min()
+    return {
+        "rail_bounce_mv": 1e3 * max(high - average, average - low),
+        "rail_peak_to_peak_mv": 1e3 * (high - low),
+    }
+
+
 EFFICIENCY_COLUMNS = ["time", "sw", "spk", "filt", "in", "i_l", "p_pvdd", "p_avdd", "p_vcore"]
 
 
@@ -265,6 +280,7 @@ def main(argv=None):
     parser.add_argument("--segments", action="store_true", help="also print the segment count in the window")
     parser.add_argument("--dead-time", action="store_true", help="also print the least and longest dead time at the power gates")
     parser.add_argument("--wander", action="store_true", help="also print the pulse-width wander about the tone")
+    parser.add_argument("--rail-bounce", action="store_true", help="also print the bounce of pvdd-pvss at the chip (column rail)")
     args = parser.parse_args(argv)
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
@@ -272,12 +288,15 @@ def main(argv=None):
         path = os.path.join(args.dir, "wave.dat")
         if args.figure == "efficiency":
             needed = EFFICIENCY_COLUMNS + (SEGMENT_COLUMNS if args.segments else []) + (DEAD_TIME_COLUMNS if args.dead_time else [])
+            needed += ["rail"] if args.rail_bounce else []
             table = read_table(path, needed)
             figures = efficiency_figures(table, args.start, args.stop, vdd)
             if args.segments:
                 figures.update(segment_figures(table, vcore, args.start, args.stop))
             if args.dead_time:
                 figures["dead_time_ns_min"], figures["dead_time_ns_max"] = dead_time_range_ns(table, args.start, args.stop)
+            if args.rail_bounce:
+                figures.update(rail_bounce(table["time"], table["rail"], args.start, args.stop))
             if args.wander:
                 starts, widths = pulse_widths(table["time"], table["sw"], vdd, args.start, args.stop)
                 figures["wander_ns"] = wander_ns(starts, widths, TONE_HZ)

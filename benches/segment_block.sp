@@ -3,7 +3,8 @@ segment block: one enabled segment and two disabled ones behind the non-overlap 
 .include $ROOT/benches/pin.spice
 .include $ROOT/cells/decap.spice
 
-* supplies, each through 0.1 ohm with 1 uF on the board, then a pin
+* supplies, each through 0.1 ohm with 1 uF on the board, then a pin; the driver and switch
+* rails each take one of the two pvdd pins
 vavdd avdd_s 0 {vdd}
 ravdd avdd_s avdd_b 0.1
 cavdd avdd_b 0 1u
@@ -25,8 +26,8 @@ roff off_s off_b 0.1
 coff off_b 0 1u
 xpin_off off_b off pin
 
-* returns to the board ground, each through its own pin
-xpin_pvss 0 pvss pin
+* returns to the board ground, each through pins of its own; pvss takes two
+xpin_pvss 0 pvss pin_pair
 xpin_avss 0 avss pin
 
 * the chip's supply decoupling, split between the driver and switch rails as the bench splits pvdd
@@ -34,14 +35,10 @@ xdp1 power pvss decap
 xdp2 power pvss decap
 xdp3 power pvss decap
 xdp4 power pvss decap
-xdp5 power pvss decap
 xdd1 drive pvss decap
 xdd2 drive pvss decap
 xdd3 drive pvss decap
-xdd4 drive pvss decap
-xdd5 drive pvss decap
 xda1 avdd avss decap
-xda2 avdd avss decap
 
 * 1 MHz carrier-rate square wave through 200 ohm, on the chip ground as the comparator drives it
 vin in_s avss pulse(0 {vdd} 100n 2n 2n 498n 1u)

@@ -51,8 +51,8 @@ xls_r1 avdd avss vcore trim1 trim1_h trim1_l level_shifter
 xls_r0 avdd avss vcore trim0 trim0_h trim0_l level_shifter
 
 * supply decoupling
-* Ten banks hold pvdd-pvss within about 50 mV against the 1.5 nH package pins at 20 mW;
-* 200 pF without damping let it ring by 0.16 V at tt.
+* Seven banks of 57 pF on pvdd and one on avdd are what the 0.15 mm2 of the IP leaves; pvdd and pvss
+* each come in on two pins, and the bounce at 20 mW is held by the eff_20mw row.
 xdp1 pvdd pvss decap
 xdp2 pvdd pvss decap
 xdp3 pvdd pvss decap
@@ -60,11 +60,8 @@ xdp4 pvdd pvss decap
 xdp5 pvdd pvss decap
 xdp6 pvdd pvss decap
 xdp7 pvdd pvss decap
-xdp8 pvdd pvss decap
-xdp9 pvdd pvss decap
-xdp10 pvdd pvss decap
 xda1 avdd avss decap
-xda2 avdd avss decap
+
 * wire loads
 csw sw pvss 0.5p
 cvint vint avss 20f
