@@ -464,3 +464,57 @@ def test_loss_halves_print_their_own_speaker_dc_power(tmp_path, monkeypatch, cap
     for name, offset in (("one", offset_one), ("three", offset_three)):
         expected = 100 * 3.125e-6 / (0.2e-3 + 3.125e-6) if offset else 0.0
         assert float(printed[f"speaker_dc_{name}_pct"]) == pytest.approx(expected, rel=2e-3, abs=1e-6)
+
+
+def rail_with_spikes(dip, rise, start_dip=100e-6, start_rise=150e-6):
+    """3.3 V rail with one triangular dip and one triangular rise, each 2 ns wide, in a 1 ns grid."""
+    t = grid(step=1e-9)
+    rail = np.full_like(t, 3.3)
+    for moment, height in ((start_dip, -dip), (start_rise, rise)):
+        rail += height * np.clip(1 - np.abs(t - moment) / 1e-9, 0, None)
+    return t, rail
+
+
+@pytest.mark.parametrize("dip, rise", [(0.12, 0.05), (0.05, 0.12)])
+def test_rail_bounce_takes_the_larger_excursion_either_way(dip, rise):
+    t, rail = rail_with_spikes(dip, rise)
+    figures = measure.rail_bounce(t, rail, 30e-6, 230e-6)
+    assert figures["rail_bounce_mv"] == pytest.approx(1e3 * max(dip, rise), abs=0.01)
+    assert figures["rail_peak_to_peak_mv"] == pytest.approx(1e3 * (dip + rise), abs=0.01)
+
+
+def test_rail_bounce_is_taken_from_the_mean_not_the_nominal():
+    t, rail = rail_with_spikes(0.08, 0.02)
+    figures = measure.rail_bounce(t, rail - 0.1, 30e-6, 230e-6)
+    assert figures["rail_bounce_mv"] == pytest.approx(80.0, abs=0.01)
+
+
+def test_rail_bounce_outside_the_window_is_not_counted():
+    t, rail = rail_with_spikes(0.3, 0.04, start_dip=10e-6)
+    assert measure.rail_bounce(t, rail, 30e-6, 230e-6)["rail_bounce_mv"] == pytest.approx(40.0, abs=0.01)
+
+
+def test_rail_bounce_without_a_rail_fails():
+    t = grid(step=1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.rail_bounce(t, np.zeros_like(t), 30e-6, 230e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.rail_bounce(t[:10], np.full(10, 3.3), 30e-6, 230e-6)
+
+
+def test_command_prints_the_rail_bounce(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    monkeypatch.setenv("SIGNOFF_VCORE", "1.8")
+    table = synthetic_stage()
+    table["rail"] = np.where(np.abs(table["time"] - 120e-6) < 1e-9, 3.2, 3.3)
+    write_table(str(tmp_path / "wave.dat"), table)
+    assert measure.main(["efficiency", "--start", "30e-6", "--stop", "230e-6", "--rail-bounce", "--dir", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["rail_bounce_mv"]) == pytest.approx(100.0, abs=0.1)
+
+
+def test_command_without_the_rail_column_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    monkeypatch.setenv("SIGNOFF_VCORE", "1.8")
+    write_table(str(tmp_path / "wave.dat"), synthetic_stage())
+    assert measure.main(["efficiency", "--start", "30e-6", "--stop", "230e-6", "--rail-bounce", "--dir", str(tmp_path)]) == 1
