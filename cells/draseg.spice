@@ -51,8 +51,8 @@ xls_r1 avdd avss vcore trim1 trim1_h trim1_l level_shifter
 xls_r0 avdd avss vcore trim0 trim0_h trim0_l level_shifter
 
 * supply decoupling
-* Seven banks of 57 pF on pvdd and one on avdd are what the 0.15 mm2 of the IP leaves; pvdd and pvss
-* each come in on two pins, and the bounce at 20 mW is held by the eff_20mw row.
+* Seven banks of 59 pF on pvdd and one on avdd are what the 0.15 mm2 of the IP leaves, with 26 pF more
+* over each segment's switches. pvdd and pvss each come in on two pins.
 xdp1 pvdd pvss decap
 xdp2 pvdd pvss decap
 xdp3 pvdd pvss decap

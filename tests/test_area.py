@@ -51,6 +51,14 @@ def test_stacked_block_with_a_larger_capacitor_underneath_takes_that():
     assert area.own_area("other", lines) == pytest.approx(110 + 400 * area.DEVICE_ALLOWANCE)
 
 
+def test_plates_over_a_switch_take_no_area_of_their_own():
+    lines = [("xc1", "sky130_fd_pr__cap_mim_m3_2", {"w": "10", "l": "10"}),
+             ("xm1", "sky130_fd_pr__pfet_g5v0d10v5", {"w": "100", "l": "0.5"})]
+    assert area.own_area("power_switch", lines) == pytest.approx(50 * area.DEVICE_ALLOWANCE)
+    lines[0] = ("xc1", "sky130_fd_pr__cap_mim_m3_2", {"w": "20", "l": "20"})
+    assert area.own_area("power_switch", lines) == pytest.approx(400 * area.MIM_ALLOWANCE)
+
+
 def test_leaves_are_counted_through_the_levels():
     counts = area.leaf_counts(netlists(), "draseg", {"pwm_comparator": "x.gds"})
     assert counts == {"level": 2, "pwm_comparator": 2, "decap": 2, "sky130_fd_sc_hd__buf_2": 1}

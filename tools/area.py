@@ -19,9 +19,11 @@ DEVICE_ALLOWANCE = 5.0
 RESISTOR_ALLOWANCE = 2.0
 # plate enclosure, bottom-plate pickup and spacing of a MIM array
 MIM_ALLOWANCE = 1.1
-# Blocks whose devices are drawn on top of one another, so the footprint is the largest layer's. Their
-# transistors are long-channel capacitors, whose source and drain strips and tap ring add far less.
-STACKED = ("decap",)
+# Blocks whose devices are drawn on top of one another, so the footprint is the largest layer's
+STACKED = ("decap", "power_switch")
+# The decap transistors are long-channel capacitors, whose source and drain strips and tap ring add
+# far less than a switching device's.
+MOS_CAPACITORS = ("decap",)
 CAPACITOR_ALLOWANCE = 1.4
 
 MOS = re.compile(r"sky130_fd_pr__[np]fet_")
@@ -79,13 +81,13 @@ def number(parameters, name, instance, default=None):
         raise AreaError(f"{instance}: {name}={text} is not a number") from error
 
 
-def device_area(model, parameters, instance, stacked=False):
+def device_area(model, parameters, instance, capacitor=False):
     """Footprint in um2 of one kit device, its allowance included, and its layer."""
     size = number(parameters, "m", instance, 1.0) * number(parameters, "w", instance) * number(parameters, "l", instance)
     if size <= 0:
         raise AreaError(f"{instance} has no area")
     if MOS.match(model):
-        return (CAPACITOR_ALLOWANCE if stacked else DEVICE_ALLOWANCE) * size, "device"
+        return (CAPACITOR_ALLOWANCE if capacitor else DEVICE_ALLOWANCE) * size, "device"
     if RESISTOR.match(model):
         return RESISTOR_ALLOWANCE * size, "device"
     if MIM.match(model):
@@ -98,7 +100,7 @@ def own_area(name, lines):
     layers = {}
     for instance, model, parameters in lines:
         if model.startswith("sky130_fd_pr__"):
-            footprint, layer = device_area(model, parameters, instance, name in STACKED)
+            footprint, layer = device_area(model, parameters, instance, name in MOS_CAPACITORS)
             layers[layer] = layers.get(layer, 0.0) + footprint
     if name in STACKED:
         return max(layers.values(), default=0.0)
@@ -219,7 +221,8 @@ def main(argv=None):
         return 1
     print("Drawn blocks are their layout's bounding box. Estimates are device area times an allowance of")
     print(f"{DEVICE_ALLOWANCE:g} for transistors, {RESISTOR_ALLOWANCE:g} for resistors, {MIM_ALLOWANCE:g} for MIM plates and "
-          f"{CAPACITOR_ALLOWANCE:g} for MOS capacitors under them; the controller is its synthesised cells over the flow's utilisation.")
+          f"{CAPACITOR_ALLOWANCE:g} for MOS capacitors under them; plates drawn over a block's devices take no area of their own")
+    print("where the devices' footprint is the larger. The controller is its synthesised cells over the flow's utilisation.")
     print()
     total = print_table(rows, BUDGET_MM2)
     return 0 if total <= BUDGET_MM2 else 2
