@@ -28,7 +28,4 @@ cw2 vp avss 10f
 cw3 vr avss 2f
 cw4 st avss 2f
 cw5 sa avss 1f
-* avdd plates over the bias core
-xcd1 avdd avss sky130_fd_pr__cap_mim_m3_1 w=29 l=29 $ 1.7 pF inside the block's 960 um2
-xcd2 avss avdd sky130_fd_pr__cap_mim_m3_2 w=29 l=29 $ 1.7 pF over the first
 .ends bias_gen

@@ -9,6 +9,6 @@ xc2 bottom top sky130_fd_pr__cap_mim_m3_2 w=97.1 l=97.1 $ 18.9 pF on met4 to met
 * The gate capacitance reaches the rail through its own resistor, which damps the ring of the package
 * pins against the plates. The channel adds resistance in silicon that the kit's model leaves out.
 xm1 bottom damp bottom bottom sky130_fd_pr__nfet_g5v0d10v5 w=360 l=20 nf=16 ad=52.2 as=58.725 pd=364.64 ps=410.22 $ 20.4 pF in inversion; 16 fingers of 22.5 by 20 um fill the bank, thick oxide for 3.6 V
-xr1 top damp sky130_fd_pr__res_generic_po w=30 l=5 $ 8 ohm; eight banks give 1.0 ohm, about half of sqrt(L/C) for the pvdd banks on two pins each way
+xr1 top damp sky130_fd_pr__res_generic_po w=30 l=5 $ 8 ohm; seven banks give 1.1 ohm, about half of sqrt(L/C) for the pvdd banks on two pins each way
 
 .ends decap

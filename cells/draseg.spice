@@ -51,9 +51,8 @@ xls_r1 avdd avss vcore trim1 trim1_h trim1_l level_shifter
 xls_r0 avdd avss vcore trim0 trim0_h trim0_l level_shifter
 
 * supply decoupling
-* Eight banks of 59 pF on pvdd are what the 0.15 mm2 of the IP leaves, with 26 pF more over each
-* segment's switches. avdd takes 48 pF of plates over its ladder, comparator and bias instead of a bank.
-* pvdd and pvss each come in on two pins.
+* Seven banks of 59 pF on pvdd and one on avdd are what the 0.15 mm2 of the IP leaves, with 26 pF more
+* over each segment's switches. pvdd and pvss each come in on two pins.
 xdp1 pvdd pvss decap
 xdp2 pvdd pvss decap
 xdp3 pvdd pvss decap
@@ -61,7 +60,7 @@ xdp4 pvdd pvss decap
 xdp5 pvdd pvss decap
 xdp6 pvdd pvss decap
 xdp7 pvdd pvss decap
-xdp8 pvdd pvss decap
+xda1 avdd avss decap
 
 * wire loads
 csw sw pvss 0.5p

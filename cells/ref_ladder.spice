@@ -251,8 +251,4 @@ cw10 trim1_b avss 10f
 cw11 trim2_b avss 5f
 cw12 tap0_b avss 3f
 cw13 tap1_b avss 2f
-* avdd plates over the ladder
-* The ladder is wired in li and met1, so both MIM layers sit over it as the analog supply's decoupling.
-xcd1 avdd avss sky130_fd_pr__cap_mim_m3_1 w=94 l=94 $ 17.7 pF; 94 um keeps the plates inside the ladder's 9850 um2
-xcd2 avss avdd sky130_fd_pr__cap_mim_m3_2 w=94 l=94 $ 17.7 pF on met4 to met5, over the first
 .ends ref_ladder

@@ -40,7 +40,4 @@ cw5 m avss 3f
 cw6 outb avss 3f
 cw7 above avss 5f
 cw8 ibias avss 10f
-* avdd plates over the comparator
-xcd1 avdd avss sky130_fd_pr__cap_mim_m3_1 w=48 l=48 $ 4.6 pF inside the block's 2540 um2
-xcd2 avss avdd sky130_fd_pr__cap_mim_m3_2 w=48 l=48 $ 4.6 pF over the first
 .ends thr_comparator

@@ -20,7 +20,7 @@ RESISTOR_ALLOWANCE = 2.0
 # plate enclosure, bottom-plate pickup and spacing of a MIM array
 MIM_ALLOWANCE = 1.1
 # Blocks whose devices are drawn on top of one another, so the footprint is the largest layer's
-STACKED = ("decap", "power_switch", "ref_ladder", "thr_comparator", "bias_gen")
+STACKED = ("decap", "power_switch")
 # The decap transistors are long-channel capacitors, whose source and drain strips and tap ring add
 # far less than a switching device's.
 MOS_CAPACITORS = ("decap",)
