@@ -221,8 +221,8 @@ def main(argv=None):
         return 1
     print("Drawn blocks are their layout's bounding box. Estimates are device area times an allowance of")
     print(f"{DEVICE_ALLOWANCE:g} for transistors, {RESISTOR_ALLOWANCE:g} for resistors, {MIM_ALLOWANCE:g} for MIM plates and "
-          f"{CAPACITOR_ALLOWANCE:g} for MOS capacitors under them; plates drawn over a block's devices take no area of their own")
-    print("where the devices' footprint is the larger. The controller is its synthesised cells over the flow's utilisation.")
+          f"{CAPACITOR_ALLOWANCE:g} for MOS capacitors under them. A block with plates over its devices takes the larger")
+    print("of the two footprints. The controller is its synthesised cells over the flow's utilisation.")
     print()
     total = print_table(rows, BUDGET_MM2)
     return 0 if total <= BUDGET_MM2 else 2
