@@ -219,3 +219,31 @@ Speaker pulled by a pvdd ramp with the stage off
    from zero forwards the high-side drain diode of every segment into the rail, which discharges the
    capacitor through the speaker while both switches are off. The release cannot prevent it, so the start-up
    deck keeps pvdd up from the start and ramps avdd, with vcore 40 us later.
+
+Rail bounce at 20 mW inside the area budget
+   With the decoupling cut to seven banks of 57 pF on pvdd and each of pvdd and pvss on two pins,
+   pvdd-pvss dipped by 134.9 mV at tt and 153.1 mV at ff_hot against the 100 mV row. The worst dip
+   comes 0.3 ns after the high side turns on into the low side's body diode at the tone's peak. It is
+   about 70 pC of gate and switch-node charge followed by the 36 mA inductor current, and it rings at
+   188 MHz against the two pin pairs. MIM plates drawn over each switch array, with the banks grown
+   into the area left, gave 118.7 mV at tt and 135.6 mV at ff_hot. Moving the avdd bank onto pvdd
+   gave 108.3 and 128.7 mV, but left avdd undamped and 18 % smaller, so it was not kept. A replay of
+   the chip's draw against the pin network showed no gain from the damping resistor and about 4 % from
+   halving the edge rate (``eff_20mw``, extracted core). The banks then gave up 7 % of their
+   capacitance to make room for the release cell inside 0.15 mm2. The row stays open.
+
+Faster rail ring made the 20 mW deck dearer
+   The former ten banks of 150 pF rang at 85 MHz and were damped within a cycle. The budgeted
+   decoupling rings at about 180 MHz with a Q of about 7, and the solver spends about 200 points on
+   each edge against 136, so ``eff_20mw`` at tt went from 205 k to 281 k points and from about 12 to
+   17 CPU-minutes. The plates over the switch arrays brought it back to 268 k points. Not fixed.
+
+Speaker power at 0.2 mW with more loop gain
+   A 6.25 pF integrating capacitor raised the loop gain at 10 kHz about 1.5 times (the phase lag at
+   the switch node fell from 5.8 to 3.8 degrees at tt). The speaker power rose alike at tt
+   (0.2061 mW) and ss_hot (0.1999 mW), so ss_hot stayed at 0.970 of tt (one-segment half of
+   ``loss_0p2mw``, extracted core). About 1.4 % of the switch node's 10 kHz amplitude at ss_hot does
+   not follow the loop gain. Forcing a second segment recovers 0.5 % of the power, and the input pin
+   and the summing node carry no error. The body diodes conduct for 4.5 ns an edge at ss_hot against
+   2.9 ns at tt, which points at the dead time, but that is not shown. The capacitor is back at
+   10 pF and the row stays open.

@@ -35,7 +35,9 @@ whole-circuit deck simulates them from their extracted layouts (capacitance only
 fingers that Magic writes as separate devices merged into multi-finger devices (`layout/merge_fingers.py`,
 run by `make layout` on the netlists of `signoff extract`). Every other block is
 simulated from its schematic. Every supply and return reaches the chip through a package pin of 1.5 nH and
-0.1 ohm, and the chip carries damped MIM decoupling (`cells/decap.spice`).
+0.1 ohm, and pvdd and pvss through two each. The chip carries seven decoupling banks on pvdd and one on
+avdd, each of two stacked MIM layers over a thick-oxide MOS capacitor damped by its own resistor
+(`cells/decap.spice`), and MIM plates over each segment's switch array.
 
 ![Drawn core: non-overlap generator, PWM comparator and segment driver](doc/core_layout.png)
 
@@ -104,6 +106,34 @@ the rails up from t = 0 start with the bias running and the release timer run ou
 
 The efficiency figures leave out body-diode reverse recovery and substrate injection during the dead
 time, because the kit's junctions carry no stored charge.
+
+### Area
+
+The IP is budgeted at 0.15 mm2 with its decoupling. Only the three drawn blocks have a layout, so the
+table below is an estimate (`python3 tools/area.py`, which prints it): a drawn block is its layout's
+bounding box, and every other block is its devices' area times an allowance for wiring of 5 for
+transistors, 2 for resistors, 1.1 for MIM plates and 1.4 for MOS capacitors under them. A block with
+plates over its devices takes the larger of the two footprints, and the controller is its synthesised
+cells over the flow's utilisation.
+
+| Block | Count | Each, um2 | Total, mm2 | From |
+|---|---|---|---|---|
+| decap | 8 | 9708 | 0.0777 | estimate |
+| power_switch | 3 | 7200 | 0.0216 | estimate |
+| ref_ladder | 1 | 9853 | 0.0099 | estimate |
+| peak_detector | 1 | 9479 | 0.0095 | estimate |
+| integrator_passives | 1 | 7813 | 0.0078 | estimate |
+| release | 1 | 4665 | 0.0047 | estimate |
+| int_amp | 1 | 4418 | 0.0044 | estimate |
+| seg_driver | 3 | 1327 | 0.0040 | layout |
+| seg_ctrl | 1 | 2548 | 0.0025 | estimate, synthesis |
+| thr_comparator | 1 | 2542 | 0.0025 | estimate |
+| nonoverlap | 1 | 2089 | 0.0021 | layout |
+| bias_gen | 1 | 963 | 0.0010 | estimate |
+| pwm_comparator | 1 | 808 | 0.0008 | layout |
+| level_shifter | 8 | 76 | 0.0006 | estimate |
+| sky130_fd_sc_hd__buf_2 | 10 | 5 | 0.0001 | kit cell |
+| total | | | 0.1491 | budget 0.15 |
 
 ### Solver options
 
@@ -251,7 +281,7 @@ OpenROAD flow scripts (`$FLOW_HOME`) with OpenROAD and Yosys, the SKY130 kit und
 
 | Pin | Direction | Domain | Function |
 |---|---|---|---|
-| pvdd, pvss | supply | 3.0 to 3.6 V | segment drivers and power switches |
+| pvdd, pvss | supply | 3.0 to 3.6 V | segment drivers and power switches; two package pins each |
 | avdd, avss | supply | 3.0 to 3.6 V | every other analog block and the level shifters |
 | vcore | supply | 1.62 to 1.98 V | controller and its kit buffers (ground avss) |
 | in | input | analog | audio input, DC at vdd/2, 400 kohm |
