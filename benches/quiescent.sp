@@ -7,7 +7,7 @@ quiescent: start-up from a 100 us avdd ramp with vcore 40 us late, no input, aut
 * stage off.
 * At trtol 7 with a 50 ns step limit the supply current read 12 % high at tt; a 2 ns limit brings
 * it within 0.5 % of the run at trtol 1.
-.tran 5n 200u 0 2n
+.tran 5n 280u 0 2n
 .control
 set num_threads=1
 set wr_singlescale

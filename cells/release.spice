@@ -9,14 +9,16 @@ xsense_p2 sense_a avss sense_b avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=
 xsense_p3 sense_b avss avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ top of the pull-up
 
 * timer
-* About 80 us at tt after the bias starts, so that on a 100 us rail ramp vcm is close to its
-* final level before the stage runs. With rails that are already up the timer node sits at avdd
+* About 120 us at tt after the bias starts, and about 85 us at ff_hot, where the bias runs fastest,
+* so that on a 100 us avdd ramp vcm has reached its final level before the stage runs. Released
+* while avdd still ramped, the loop pulled the switch node under the blocking capacitor's mid-rail
+* and the speaker by 52 mV at ff_hot. With rails that are already up the timer node sits at avdd
 * in the operating point and costs no time.
 xtimer_n tdiode ibias avss avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.5 uA copy
 xtimer_d tdiode tdiode avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode of the charge mirror
 xtimer_p timer tdiode avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1/16 of the diode, about 40 nA
 xtimer_r timer sense avss avss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ empties the capacitor while the bias is missing
-xtimer_c timer avss sky130_fd_pr__cap_mim_m3_1 w=34 l=34 $ 2.3 pF, about 80 us to the schmitt threshold at tt
+xtimer_c timer avss sky130_fd_pr__cap_mim_m3_1 w=40.1 l=40.1 $ 3.2 pF, about 120 us to the schmitt threshold at tt
 
 * schmitt trigger
 xst_p1 st_p timer avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slow node, short crowbar

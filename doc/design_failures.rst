@@ -247,3 +247,18 @@ Speaker power at 0.2 mW with more loop gain
    and the summing node carry no error. The body diodes conduct for 4.5 ns an edge at ss_hot against
    2.9 ns at tt, which points at the dead time, but that is not shown. The capacitor is back at
    10 pF and the row stays open.
+
+Speaker pulled when released during the avdd ramp
+   At ff_hot the bias runs fastest, and the release timer let the stage go at 93.8 us, while avdd was
+   still ramping. The loop then held the switch node at the rising avdd/2, under the blocking
+   capacitor's pvdd/2, and the speaker went to -52 mV (``quiescent`` at ff_hot in the clean run of
+   commit 9c180de, extracted core). The timer capacitor is now 3.2 pF in place of 2.3 pF, so the
+   release comes at 120.5 us at ff_hot, 20 us after the ramp's end, and the pop there is 15.0 mV
+   (``signoff sim`` of ``quiescent`` at ff_hot, extracted core). The start-up deck runs to 280 us so
+   that ss_cold, the slowest release, still has a settled window.
+
+Start-up deck over its time-out
+   In the clean run of commit 9c180de the start-up deck at tt and ss_cold did not finish inside the
+   30 minutes that a bench run may take without ``minutes``, with eight runs sharing the machine, so
+   its rows had no value there. The bench now sets ``minutes = 100``, as the other whole-circuit
+   decks do.

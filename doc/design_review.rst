@@ -249,7 +249,8 @@ Review of the drawn core and the model
 The drawn core and the model were read against the specification and the plan, and the clean run of
 the whole configuration on commit 6859f77 was taken apart by bench and by time. Each finding was shown
 with a failing case. No limit was eased. G2 and G6 to G9 concern the model's rows and citations and are
-open (``model_review`` in ``signoff/pending``).
+open (``model_review`` in ``signoff/pending``). G11, the stale records, is answered in the README, which
+quotes the last clean run; the datasheet is open (``datasheet`` in ``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -266,19 +267,46 @@ open (``model_review`` in ``signoff/pending``).
        kicked the speaker to -0.46 V at tt, and the quiescent window (20 to 60 us) still held the
        start-up energy burnt in the speaker.
      - The ``release`` cell holds both switches of every segment off and runs the integrator on a
-       copy of the switch node until the bias has run for about 80 us at tt, then starts the stage
-       in the middle of a low phase. The quiescent deck is a start-up from a 100 us avdd ramp with
+       copy of the switch node until the bias has run for about 120 us at tt, then starts the stage
+       about 250 ns into a low phase. The quiescent deck is a start-up from a 100 us avdd ramp with
        vcore 40 us late, and opens its window once the speaker stays within 2 mV. pvdd is up from the
        start in that deck, because with the blocking capacitor started at mid-rail a pvdd ramp from
        zero forwards the high-side drain diode with the stage off, which no release can prevent.
      - Rows ``startup_pop``, ``quiescent_window_dissipation`` and ``release_after_bias``, and the
        speaker's DC power in every efficiency and loss window (``speaker_dc_20mw``,
        ``speaker_dc_2mw``, ``speaker_dc_0p2mw_one``, ``speaker_dc_0p2mw_three``). The planted
-       ``release_ignores_bias.patch`` fails ``release_after_bias`` on the ``startup`` bench. At tt
-       (``signoff sim`` of ``quiescent`` and ``startup``, schematic): pop 3.6 mV, release at 124.7 us,
-       window from 147 us, dissipation 0.0066 % of the supply power, release 86.7 us after the bias
-       starts in every rail order, extracted core for the quiescent deck and schematic for
-       ``startup``.
+       ``release_ignores_bias.patch`` fails ``release_after_bias`` on the ``startup`` bench. With the
+       3.2 pF timer (``signoff sim`` of ``quiescent``, extracted core): pop 3.7 mV at tt and 15.0 mV at
+       ff_hot, window dissipation 0.0065 and 0.0052 % of the supply power; ``startup`` (schematic)
+       puts the release 93.4 to 157.8 us after the bias starts over the four corners. The clean run of
+       commit 9c180de, with the former 2.3 pF timer, read 52 mV at ff_hot, where the release came
+       during the avdd ramp, and 12.2 mV at ss_hot.
+   * - G3
+     - high
+     - The clean run at review took 72.6 minutes on 8 cores and about 545 CPU-minutes, several times
+       what 2 cores can run inside CI's 120 minutes.
+     - ``eff_2mw`` is the one command bench at 2 mW that runs the whole circuit, the model's block
+       decks and the model at the same corner, so model_check's four whole-circuit runs are gone.
+       Command benches run their decks one at a time. The loss bench's three-segment half runs at
+       trtol 2, where its ratio agreed within 0.08 point at every corner. The plates over the switch
+       arrays took 5 % of the points back from the faster rail ring. The quiet start's release cell
+       and the budgeted decoupling's ring made every whole-circuit point dearer, and the start-up deck
+       is longer, so the total rose. ``ci_time`` stays open with its three attempts.
+     - The clean run of ``.ci/run`` on commit 9c180de: 122.5 minutes on 8 cores and 785 CPU-minutes
+       (``/usr/bin/time -v``), with the spec check alone at 112 minutes.
+   * - G4
+     - medium
+     - ``cells/decap.spice`` put 150 pF of MIM in each of twelve banks, about 0.9 mm2, twenty to forty
+       times the power devices, so it could not be drawn over the power stage.
+     - The IP is budgeted at 0.15 mm2 with its decoupling. Seven banks on pvdd and one on avdd, each
+       of two stacked MIM layers over a damped thick-oxide MOS capacitor, and MIM plates over each
+       segment's switch array; pvdd and pvss come in on two pins each. The rail bounce at 20 mW misses
+       its 100 mV row after three attempts inside the budget (``rail_bounce_20mw`` in
+       ``signoff/pending``).
+     - The README's area table (``tools/area.py``, an estimate, 0.1491 mm2); rows
+       ``rail_bounce_20mw``, ``dead_time_20mw`` and ``dead_time_20mw_longest``. At tt before the
+       release cell took its share: 118.7 mV, least dead time 5.35 ns and longest 5.77 ns
+       (``signoff sim eff_20mw`` on commit 5638fd0, extracted core).
    * - G5
      - medium
      - The whole-circuit decks printed only the least dead time, so the 8 ns ceiling rested on
@@ -294,3 +322,13 @@ open (``model_review`` in ``signoff/pending``).
        core, ``signoff sim`` on commit f816950), ``dead_time_spread_floor_fast_cold`` and
        ``dead_time_spread_ceiling_ss_hot`` with their pairs (least 4.136 ns at ff, -40 C, longest
        7.716 ns at ss_hot over 8 samples, schematic core, ``signoff sim`` on commit 798e91a).
+   * - G10
+     - medium
+     - The 0.2 mW speaker power spanned 4.3 % over the corners, so ss_hot missed its window by 0.7 %.
+     - A 6.25 pF integrating capacitor raised the loop gain at 10 kHz about 1.5 times but moved tt
+       and ss_hot alike, so the capacitor is back at 10 pF. The cause of the 1.4 % amplitude that
+       ss_hot loses outside the loop's correction is not found, and the row stays open
+       (``load_power_0p2mw`` in ``signoff/pending``).
+     - Row ``load_power_0p2mw``; the one-segment halves of ``signoff sim loss_0p2mw`` at tt and
+       ss_hot on commit eb7e7d3 (0.2061 and 0.1999 mW) and a second segment forced at ss_hot
+       (0.2009 mW), extracted core.

@@ -49,29 +49,32 @@ The drawn blocks, each from `signoff run signoff/NAME.toml` (extracted layout, t
 | nonoverlap | 53.6 x 39.0 um | dead time at the power gates, 4 to 8 ns | 4.19 ns (ff_hot at -40 C), 7.68 ns (ss_hot) | SIGNOFF PASS |
 | seg_driver | 42.5 x 31.2 um | gate edge, at most 1 ns | 0.64 ns (ss_hot) | SIGNOFF PASS |
 
-Whole-circuit figures from the clean run of the whole configuration on commit 0d1ec55 (`.ci/run` with
+Whole-circuit figures from the clean run of the whole configuration on commit 9c180de (`.ci/run` with
 an empty HOME, extracted core with merged fingers, options as under "Solver options", inputs 1.188,
-0.3773 and 0.1223 V set from tt runs). The run on commit b6d7088, before the controller's decode of an
-unreachable count was changed, gave the same figures within 0.04 ns of dead time, 0.01 point of
-efficiency, 0.02 point of loss ratio, 0.001 mW of speaker power and 0.5 mV of switch-node offset.
+0.3773 and 0.1223 V set from tt runs before the quiet start). That run ended with errors, because the
+start-up deck ran past its 30-minute time-out at tt and ss_cold (see "CI time"), so its quiescent
+figures come from the runs under "Start-up".
 
 | Figure | tt | ff_hot | ss_cold | ss_hot | Limit |
 |---|---|---|---|---|---|
-| eff_20mw efficiency, three segments | 89.72 % | 88.78 % | 90.50 % | 88.77 % | at least 80 % |
-| eff_20mw speaker power | 19.79 mW | 19.86 mW | 19.71 mW | 19.65 mW | 19.6 to 20.4 mW |
-| eff_20mw least dead time at the power gates | 5.34 ns | 5.00 ns | 5.84 ns | 7.24 ns | at least 4 ns |
-| eff_2mw efficiency, controller | 72.51 % | 67.50 % | 76.68 % | 72.59 % | at least 55 % |
-| eff_2mw speaker power | 1.998 mW | 2.006 mW | 1.988 mW | 1.976 mW | 1.96 to 2.04 mW |
-| eff_2mw least dead time at the power gates | 5.38 ns | 5.06 ns | 5.85 ns | 7.29 ns | at least 4 ns |
-| loss_0p2mw stage loss, one over three segments | 53.11 % | 50.69 % | 56.10 % | 58.92 % | at most 75 % |
-| loss_0p2mw speaker power, one segment | 0.2006 mW | 0.2029 mW | 0.1980 mW | 0.1946 mW | 0.196 to 0.204 mW, open |
-| loop_polarity, switch node below mid-rail | 99.11 mV | 99.04 mV | 98.77 mV | 98.77 mV | 95 to 105 mV |
-| quiescent, supply current with no input | 0.147 mA | 0.179 mA | 0.133 mA | 0.162 mA | |
+| eff_20mw efficiency, three segments | 89.87 % | 88.92 % | 90.65 % | 88.91 % | at least 80 % |
+| eff_20mw speaker power | 19.85 mW | 19.91 mW | 19.79 mW | 19.74 mW | 19.6 to 20.4 mW |
+| eff_20mw dead time at the power gates, least and longest | 5.35, 5.77 ns | 5.03, 5.43 ns | 5.82, 6.28 ns | 7.25, 7.79 ns | 4 to 8 ns |
+| eff_20mw rail bounce, pvdd-pvss at the chip | 120.1 mV | 140.4 mV | 99.7 mV | 100.1 mV | at most 100 mV, open |
+| eff_2mw efficiency, controller | 72.48 % | 67.41 % | 76.68 % | 72.57 % | at least 55 % |
+| eff_2mw speaker power | 2.000 mW | 2.006 mW | 1.989 mW | 1.978 mW | 1.96 to 2.04 mW |
+| eff_2mw dead time at the power gates, least and longest | 5.39, 5.76 ns | 5.04, 5.42 ns | 5.86, 6.26 ns | 7.29, 7.78 ns | 4 to 8 ns |
+| eff_2mw model agreement | 0.25 point | 0.35 point | 0.17 point | 0.15 point | at most 3 points |
+| loss_0p2mw stage loss, one over three segments | 52.97 % | 50.87 % | 56.17 % | 59.16 % | at most 75 % |
+| loss_0p2mw speaker power, one segment | 0.2050 mW | 0.2079 mW | 0.2048 mW | 0.2024 mW | 0.196 to 0.204 mW, open |
+| loop_polarity, switch node below mid-rail | 99.03 mV | 99.38 mV | 99.50 mV | 99.26 mV | 95 to 105 mV |
+
+The speaker's DC power is at most 0.029 % of the load power in every efficiency and loss window (rows
+`speaker_dc_*`, at most 0.5 %).
 
 eff_20mw holds three segments and eff_2mw two all through their windows, the loss bench's two halves
 one and three, and quiescent one. The loss bench runs its halves as two fresh ngspice runs of 230 us,
-one after the other (`benches/loss_0p2mw.py`), each measured over 30 to 230 us. The quiescent figure leaves out the energy stored off chip. Rail bounce at 20 mW
-is 74 to 99 mV. A few edges near the tone's peaks were crossed by the solver in one
+one after the other (`benches/loss_0p2mw.py`), each measured over 30 to 230 us. The quiescent figure leaves out the energy stored off chip. A few edges near the tone's peaks were crossed by the solver in one
 step of about 7 ns after a quiet stretch at the 50 ns step limit, which the dead-time measure read as an
 overlap of up to 4.2 ns. With a 2 ns limit the same edge in `eff_20mw` at ff_hot gives 5.12 ns, and the
 efficiency over 30 to 110 us moves from 89.934 to 89.937 % (two `signoff sim` runs of that deck cut to
@@ -81,28 +84,43 @@ The 0.2 mW input is set from the tt run at the 2 ns step limit, where 0.1164 V g
 of commit 039a0ca). The 0.1223 V that this gives lands on 0.2006 mW at tt, but the corners span 4.3 %
 (0.1946 mW at ss_hot to 0.2029 mW at ff_hot), more than the 4 % width of the 2 % window, so ss_hot stays
 0.7 % under its floor. An earlier input set from a run at the 50 ns step limit (0.1164 V) missed at every
-corner but tt. The row stays open with these two attempts.
+corner but tt. A 6.25 pF integrating capacitor, the third attempt, raised the loop gain at 10 kHz about
+1.5 times but moved tt and ss_hot alike (0.2061 and 0.1999 mW, one-segment halves of `signoff sim
+loss_0p2mw` on commit eb7e7d3), so the capacitor is back at 10 pF. With the quiet start the same input
+gives 0.2024 to 0.2079 mW (table above), a span of 2.7 %, so tt now lies 0.5 % over the window. Setting
+the input again from the tt run, as the other decks' inputs are set, would scale every corner by
+0.2/0.2050 and put all four inside (0.1975 to 0.2028 mW); that is a projection, not a run. The row stays
+open.
 
 ### Start-up
 
-The `release` cell holds both switches of every segment off until the bias has run for about 80 us at
-tt, and meanwhile closes the integrator's loop through a copy of the switch node made from the low phase,
+The `release` cell holds both switches of every segment off until the bias has run for about 120 us at
+tt (about 85 us at ff_hot, where the bias runs fastest), and meanwhile closes the integrator's loop through a copy of the switch node made from the low phase,
 so the modulator waits at its own operating point. It then starts the stage about 250 ns into a low
 phase, where the inductor current of a settled 50 % duty crosses zero. The release needs no pin. The
 start-up deck (`quiescent`) ramps avdd in 100 us with vcore 40 us later and no input, and opens its
-current window once the speaker stays within 2 mV until the end at 200 us. pvdd is up from the start in
+current window once the speaker stays within 2 mV until the end at 280 us. pvdd is up from the start in
 that deck, because with the blocking capacitor started at mid-rail a pvdd ramp from zero forwards the
 high-side drain diode and discharges the capacitor through the speaker with the stage off. Decks with
 the rails up from t = 0 start with the bias running and the release timer run out.
 
-| Figure, `signoff sim` on commit f816950 | tt | ss_hot | Limit |
-|---|---|---|---|
-| speaker's largest excursion during start-up | 3.6 mV | 12.2 mV | at most 20 mV |
-| first switching edge | 124.7 us | 138.8 us | |
-| window start, speaker settled | 147 us | 168 us | |
-| speaker dissipation in the window, share of the supply power | 0.0066 % | 0.0066 % | at most 1 % |
-| supply current with no input | 0.130 mA | 0.124 mA | at most 0.5 mA |
-| release after the bias starts, every rail order (`startup`, schematic) | 86.7 us | | at least 10 us |
+The table is from `signoff sim signoff/draseg.toml quiescent` (extracted core) with the 3.2 pF timer, at
+tt and ff_hot, where the bias and the release run fastest. ss_hot comes from the clean run of commit
+9c180de with the former 2.3 pF timer, which released at 138.7 us there, after the ramp, and has not
+been run with the present timer. The same clean run released at 93.8 us at ff_hot, during the ramp, and
+read a pop of 52 mV there (see `doc/design_failures.rst`).
+
+| Figure | tt | ff_hot | ss_hot, 2.3 pF timer | Limit |
+|---|---|---|---|---|
+| speaker's largest excursion during start-up | 3.7 mV | 15.0 mV | 12.2 mV | at most 20 mV |
+| first switching edge | 155.7 us | 120.5 us | 138.7 us | |
+| window start, speaker settled | 177 us | 149 us | 166 us | |
+| speaker dissipation in the window, share of the supply power | 0.0065 % | 0.0052 % | 0.0066 % | at most 1 % |
+| supply current with no input | 0.128 mA | 0.174 mA | 0.124 mA | at most 0.5 mA at tt |
+| CPU minutes of the run | 25.8 | 28.7 | | |
+
+The `startup` bench (schematic) puts the release 116.7 us (tt), 93.4 us (ff_hot), 157.8 us (ss_cold) and
+133.4 us (ss_hot) after the bias starts, the same in every rail order, against a row of at least 10 us.
 
 The efficiency figures leave out body-diode reverse recovery and substrate injection during the dead
 time, because the kit's junctions carry no stored charge.
@@ -195,7 +213,9 @@ of commit b6d7088 with the deck's xtrtol at 2) against the clean run at trtol 1:
 
 The ratio agrees within 0.08 point, but the speaker power at ss_hot moves 0.00105 mW, over the 0.001 mW
 that `make tolerance` allows it, and trtol 3 stopped at ss_hot on a timestep too small at a co-simulation
-event. The loss bench keeps trtol 1.
+event. The one-segment half, which holds the speaker power, keeps trtol 1. The three-segment half holds
+only the ratio's denominator and runs at trtol 2. Its speaker DC row (`speaker_dc_0p2mw_three`) was not
+compared between the two.
 
 At trtol 7 with the 50 ns limit, `loop_polarity` at tt read 106.2 mV and `quiescent` at tt 0.164 mA, against
 99.3 mV and 0.147 mA at trtol 1. With the 2 ns limit they read 98.7 mV and 0.147 mA (`signoff sim`, extracted
@@ -203,20 +223,27 @@ core), so every whole-circuit deck carries that limit.
 
 ### CI time
 
-The clean run of `.ci/run` on commit b6d7088, faults included, took 61 minutes on an 8-core machine with
-one job a core, and 422 CPU-minutes in all. The spec check of `signoff/draseg.toml` took 56 of those
-minutes, its faults 4 seconds, and the three drawn blocks' configurations about 4 minutes. signoff starts
-benches in the order of their names, so the loss bench's eight halves (26 to 31 CPU-minutes each) began
-16 minutes in, after the efficiency decks, and its three-segment half at ss_cold ended last, 41 minutes
-later. The last 6 minutes shared the machine with the trtol 2 runs above. At landing, the same
-configuration with the loss deck as one 460 us run took 104 minutes (commit bc20b43). The clean run on
-commit 0d1ec55, with the controller's testbench, reset test and flow added and two faults in the
-configuration, took 66 minutes and 433 CPU-minutes, with two other simulations of 57 CPU-minutes in all
-sharing the machine for its first 40 minutes.
+The clean run of `.ci/run` on commit 9c180de, faults included, took 122.5 minutes on an 8-core machine with
+one job a core, and 785 CPU-minutes in all (`/usr/bin/time -v` over the whole run, with an empty HOME).
+The spec check of `signoff/draseg.toml` took 112 of those minutes. It ended with errors, because the
+start-up deck ran past its 30-minute time-out at tt and ss_cold, and with the start-up pop at ff_hot over
+its row; both are fixed on the following commit (see "Start-up"), which has not had a clean run. signoff
+starts benches in the order of their names, with eight jobs, so the loss bench's four corners began
+about 23 minutes in, after the efficiency decks. The one-segment halves took 42 to 49 minutes and the
+three-segment halves 35 to 38 minutes each, with eight jobs sharing the machine, and the last ended about
+113 minutes in.
 
-That is over the 30-minute aim, and over the 200 CPU-minutes that 2 cores would allow in 120 minutes. The
-8 cores alone set a bound of about 53 minutes for 422 CPU-minutes, so only less simulation would shorten
-the run much. The loss bench takes about half of it, because it keeps trtol 1 (see above).
+Earlier clean runs took 61 minutes and 422 CPU-minutes (commit b6d7088), 66 minutes and 433 CPU-minutes
+with the controller's benches (commit 0d1ec55), and 72.6 minutes and about 545 CPU-minutes with the model
+(commit 6859f77). Three changes were made for the CPU budget: `eff_2mw` runs the whole circuit, the
+model's block decks and the model in one bench, which removes four whole-circuit runs at 2 mW; command
+benches run their decks one at a time; and the loss bench's three-segment half runs at trtol 2. The quiet
+start's release cell, the budgeted decoupling, whose rail rings at about 180 MHz against 85 MHz before,
+and the longer start-up deck then made every whole-circuit run dearer: `eff_20mw` at tt went from about
+12 to 17 CPU-minutes alone on the machine (`signoff sim` before and after the decoupling change), and
+the loss halves took 35 to 49 minutes against 26 to 31 CPU-minutes in the run on commit b6d7088. The whole run is over the 200
+CPU-minutes that 2 cores allow in 120 minutes, and over the 30 minutes aimed at on 8 cores (`ci_time` in
+`signoff/pending`). The cost of a time point, about 3.5 ms in ~300 BSIM devices, is the lever left.
 
 ### Other results
 
