@@ -276,8 +276,9 @@ quotes the last clean run; the datasheet is open (``datasheet`` in ``signoff/pen
        speaker's DC power in every efficiency and loss window (``speaker_dc_20mw``,
        ``speaker_dc_2mw``, ``speaker_dc_0p2mw_one``, ``speaker_dc_0p2mw_three``). The planted
        ``release_ignores_bias.patch`` fails ``release_after_bias`` on the ``startup`` bench. With the
-       3.2 pF timer (``signoff sim`` of ``quiescent``, extracted core): pop 3.7 mV at tt and 15.0 mV at
-       ff_hot, window dissipation 0.0065 and 0.0052 % of the supply power; ``startup`` (schematic)
+       3.2 pF timer (``signoff sim`` of ``quiescent``, extracted core): pop 3.7 mV at tt, 15.0 mV at ff_hot
+       and 11.9 mV at ss_hot, window dissipation at most 0.0065 % of the supply power, and no figure
+       at ss_cold, whose run had not finished after 63 CPU-minutes; ``startup`` (schematic)
        puts the release 93.4 to 157.8 us after the bias starts over the four corners. The clean run of
        commit 9c180de, with the former 2.3 pF timer, read 52 mV at ff_hot, where the release came
        during the avdd ramp, and 12.2 mV at ss_hot.

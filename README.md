@@ -104,20 +104,20 @@ that deck, because with the blocking capacitor started at mid-rail a pvdd ramp f
 high-side drain diode and discharges the capacitor through the speaker with the stage off. Decks with
 the rails up from t = 0 start with the bias running and the release timer run out.
 
-The table is from `signoff sim signoff/draseg.toml quiescent` (extracted core) with the 3.2 pF timer, at
-tt and ff_hot, where the bias and the release run fastest. ss_hot comes from the clean run of commit
-9c180de with the former 2.3 pF timer, which released at 138.7 us there, after the ramp, and has not
-been run with the present timer. The same clean run released at 93.8 us at ff_hot, during the ramp, and
-read a pop of 52 mV there (see `doc/design_failures.rst`).
+The table is from `signoff sim signoff/draseg.toml quiescent` (extracted core) with the 3.2 pF timer.
+The run at ss_cold had not finished after 63 CPU-minutes and was stopped, so ss_cold has no start-up
+figure yet; in the clean run of commit 9c180de it also ran past the 30-minute limit. That clean run,
+with the former 2.3 pF timer, released at 93.8 us at ff_hot, during the ramp, and read a pop of 52 mV
+there (see `doc/design_failures.rst`).
 
-| Figure | tt | ff_hot | ss_hot, 2.3 pF timer | Limit |
+| Figure | tt | ff_hot | ss_hot | Limit |
 |---|---|---|---|---|
-| speaker's largest excursion during start-up | 3.7 mV | 15.0 mV | 12.2 mV | at most 20 mV |
-| first switching edge | 155.7 us | 120.5 us | 138.7 us | |
-| window start, speaker settled | 177 us | 149 us | 166 us | |
-| speaker dissipation in the window, share of the supply power | 0.0065 % | 0.0052 % | 0.0066 % | at most 1 % |
+| speaker's largest excursion during start-up | 3.7 mV | 15.0 mV | 11.9 mV | at most 20 mV |
+| first switching edge | 155.7 us | 120.5 us | 174.8 us | |
+| window start, speaker settled | 177 us | 149 us | 203 us | |
+| speaker dissipation in the window, share of the supply power | 0.0065 % | 0.0052 % | 0.0063 % | at most 1 % |
 | supply current with no input | 0.128 mA | 0.174 mA | 0.124 mA | at most 0.5 mA at tt |
-| CPU minutes of the run | 25.8 | 28.7 | | |
+| CPU minutes of the run | 25.8 | 28.7 | 20.8 | |
 
 The `startup` bench (schematic) puts the release 116.7 us (tt), 93.4 us (ff_hot), 157.8 us (ss_cold) and
 133.4 us (ss_hot) after the bias starts, the same in every rail order, against a row of at least 10 us.
