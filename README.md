@@ -89,8 +89,9 @@ corner but tt. A 6.25 pF integrating capacitor, the third attempt, raised the lo
 loss_0p2mw` on commit eb7e7d3), so the capacitor is back at 10 pF. With the quiet start the same input
 gives 0.2024 to 0.2079 mW (table above), a span of 2.7 %, so tt now lies 0.5 % over the window. Setting
 the input again from the tt run, as the other decks' inputs are set, would scale every corner by
-0.2/0.2050 and put all four inside (0.1975 to 0.2028 mW); that is a projection, not a run. The row stays
-open.
+0.2/0.2050 and put all four inside (0.1975 to 0.2028 mW), a projection. 0.1208 V gave 0.1999 mW at tt
+(one-segment half of `signoff sim loss_0p2mw` in a copy of commit 7d49071); the other corners have not
+been run with it. The row stays open.
 
 ### Start-up
 
