@@ -28,7 +28,9 @@ DECKS = {
     "blocks": "benches/model_blocks.sp",
     "switch_node": "benches/model_switch_node.sp",
 }
-WINDOW = ("100e-6", "300e-6")
+# the controller makes its last change at 40 us at every corner; over 50 to 250 us the waves of the
+# clean run of commit 9c180de read within 0.02 point and 0.07 % of the former 100 to 300 us window
+WINDOW = ("50e-6", "250e-6")
 WANDER_CYCLES = (200, 1200)
 NEEDED = ("efficiency_pct", "load_power_mw", "segments_min", "segments_max", "dead_time_ns_min", "wander_ns")
 

@@ -5,7 +5,7 @@ eff_2mw: 2 mW in the speaker, segments chosen by the controller
 .include $ROOT/benches/harness.spice
 * The 2 ns step limit keeps the solver from crossing a whole switching edge in one step after a
 * quiet stretch, which the dead-time measure read as a gate overlap of about 4 ns.
-.tran 5n 300u 0 2n
+.tran 5n 250u 0 2n
 .control
 set num_threads=1
 set wr_singlescale
@@ -27,9 +27,9 @@ wrdata wave.dat sw spk filt in i_l p_pvdd p_avdd p_vcore seg2 seg1 seg0 ovp1 ovn
 
 * supply bounce across the power stage at the chip
 let rail = v(pvdd) - v(pvss)
-meas tran rail_mean avg rail from=100u to=300u
-meas tran rail_high max rail from=100u to=300u
-meas tran rail_low min rail from=100u to=300u
+meas tran rail_mean avg rail from=50u to=250u
+meas tran rail_high max rail from=50u to=250u
+meas tran rail_low min rail from=50u to=250u
 let bounce = 1000 * max(rail_high - rail_mean, rail_mean - rail_low)
 echo "rail_bounce_mv = $&bounce"
 .endc
