@@ -89,140 +89,78 @@ xrhi3 hi2 hi3 avss sky130_fd_pr__res_high_po w=2 l=167.05 $ 480 ohm a step, 57 s
 xrhi4 hi3 hi4 avss sky130_fd_pr__res_high_po w=2 l=167.05 $ 480 ohm a step, 57 steps
 xrhi5 hi4 avdd avss sky130_fd_pr__res_high_po w=2 l=167.05 $ 480 ohm a step, 57 steps
 
-* Every tap sees only gates, so the pass gates are minimum size. The nfet side is
-* nearly off at these levels and the pfet side carries the signal.
+* Every tap sees only gates, so the pass gates are minimum size. Each is a lone pfet, because every
+* tap lies at least 1.68 V above avss at 3.0 V, where the pfet conducts with its gate at avss.
 * d2 trim select
-xnd2_a0 d2_0 trim0_b d2_p0 avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no dc current
 xpd2_a0 d2_0 trim0 d2_p0 avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum, no dc current
-xnd2_a1 d2_1 trim0 d2_p0 avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no dc current
 xpd2_a1 d2_1 trim0_b d2_p0 avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum, no dc current
-xnd2_a2 d2_2 trim0_b d2_p1 avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no dc current
 xpd2_a2 d2_2 trim0 d2_p1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum, no dc current
-xnd2_a3 d2_3 trim0 d2_p1 avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no dc current
 xpd2_a3 d2_3 trim0_b d2_p1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum, no dc current
-xnd2_a4 d2_4 trim0_b d2_p2 avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no dc current
 xpd2_a4 d2_4 trim0 d2_p2 avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum, no dc current
-xnd2_a5 d2_5 trim0 d2_p2 avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no dc current
 xpd2_a5 d2_5 trim0_b d2_p2 avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum, no dc current
-xnd2_a6 d2_6 trim0_b d2_p3 avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no dc current
 xpd2_a6 d2_6 trim0 d2_p3 avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum, no dc current
-xnd2_a7 d2_7 trim0 d2_p3 avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no dc current
 xpd2_a7 d2_7 trim0_b d2_p3 avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum, no dc current
-xnd2_b0 d2_p0 trim1_b d2_q0 avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no dc current
 xpd2_b0 d2_p0 trim1 d2_q0 avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum, no dc current
-xnd2_b1 d2_p1 trim1 d2_q0 avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no dc current
 xpd2_b1 d2_p1 trim1_b d2_q0 avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum, no dc current
-xnd2_b2 d2_p2 trim1_b d2_q1 avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no dc current
 xpd2_b2 d2_p2 trim1 d2_q1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum, no dc current
-xnd2_b3 d2_p3 trim1 d2_q1 avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no dc current
 xpd2_b3 d2_p3 trim1_b d2_q1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum, no dc current
-xnd2_c0 d2_q0 trim2 d2_sel avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no dc current
 xpd2_c0 d2_q0 trim2_b d2_sel avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum, no dc current
-xnd2_c1 d2_q1 trim2_b d2_sel avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no dc current
 xpd2_c1 d2_q1 trim2 d2_sel avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum, no dc current
 
 * u1 trim select
-xnu1_a0 u1_0 trim0_b u1_p0 avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no dc current
 xpu1_a0 u1_0 trim0 u1_p0 avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum, no dc current
-xnu1_a1 u1_1 trim0 u1_p0 avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no dc current
 xpu1_a1 u1_1 trim0_b u1_p0 avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum, no dc current
-xnu1_a2 u1_2 trim0_b u1_p1 avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no dc current
 xpu1_a2 u1_2 trim0 u1_p1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum, no dc current
-xnu1_a3 u1_3 trim0 u1_p1 avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no dc current
 xpu1_a3 u1_3 trim0_b u1_p1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum, no dc current
-xnu1_a4 u1_4 trim0_b u1_p2 avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no dc current
 xpu1_a4 u1_4 trim0 u1_p2 avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum, no dc current
-xnu1_a5 u1_5 trim0 u1_p2 avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no dc current
 xpu1_a5 u1_5 trim0_b u1_p2 avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum, no dc current
-xnu1_a6 u1_6 trim0_b u1_p3 avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no dc current
 xpu1_a6 u1_6 trim0 u1_p3 avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum, no dc current
-xnu1_a7 u1_7 trim0 u1_p3 avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no dc current
 xpu1_a7 u1_7 trim0_b u1_p3 avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum, no dc current
-xnu1_b0 u1_p0 trim1_b u1_q0 avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no dc current
 xpu1_b0 u1_p0 trim1 u1_q0 avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum, no dc current
-xnu1_b1 u1_p1 trim1 u1_q0 avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no dc current
 xpu1_b1 u1_p1 trim1_b u1_q0 avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum, no dc current
-xnu1_b2 u1_p2 trim1_b u1_q1 avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no dc current
 xpu1_b2 u1_p2 trim1 u1_q1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum, no dc current
-xnu1_b3 u1_p3 trim1 u1_q1 avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no dc current
 xpu1_b3 u1_p3 trim1_b u1_q1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum, no dc current
-xnu1_c0 u1_q0 trim2 u1_sel avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no dc current
 xpu1_c0 u1_q0 trim2_b u1_sel avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum, no dc current
-xnu1_c1 u1_q1 trim2_b u1_sel avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no dc current
 xpu1_c1 u1_q1 trim2 u1_sel avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum, no dc current
 
 * d3 trim select
-xnd3_a0 d3_0 trim0_b d3_p0 avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no dc current
 xpd3_a0 d3_0 trim0 d3_p0 avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum, no dc current
-xnd3_a1 d3_1 trim0 d3_p0 avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no dc current
 xpd3_a1 d3_1 trim0_b d3_p0 avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum, no dc current
-xnd3_a2 d3_2 trim0_b d3_p1 avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no dc current
 xpd3_a2 d3_2 trim0 d3_p1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum, no dc current
-xnd3_a3 d3_3 trim0 d3_p1 avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no dc current
 xpd3_a3 d3_3 trim0_b d3_p1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum, no dc current
-xnd3_a4 d3_4 trim0_b d3_p2 avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no dc current
 xpd3_a4 d3_4 trim0 d3_p2 avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum, no dc current
-xnd3_a5 d3_5 trim0 d3_p2 avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no dc current
 xpd3_a5 d3_5 trim0_b d3_p2 avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum, no dc current
-xnd3_a6 d3_6 trim0_b d3_p3 avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no dc current
 xpd3_a6 d3_6 trim0 d3_p3 avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum, no dc current
-xnd3_a7 d3_7 trim0 d3_p3 avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no dc current
 xpd3_a7 d3_7 trim0_b d3_p3 avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum, no dc current
-xnd3_b0 d3_p0 trim1_b d3_q0 avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no dc current
 xpd3_b0 d3_p0 trim1 d3_q0 avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum, no dc current
-xnd3_b1 d3_p1 trim1 d3_q0 avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no dc current
 xpd3_b1 d3_p1 trim1_b d3_q0 avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum, no dc current
-xnd3_b2 d3_p2 trim1_b d3_q1 avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no dc current
 xpd3_b2 d3_p2 trim1 d3_q1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum, no dc current
-xnd3_b3 d3_p3 trim1 d3_q1 avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no dc current
 xpd3_b3 d3_p3 trim1_b d3_q1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum, no dc current
-xnd3_c0 d3_q0 trim2 d3_sel avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no dc current
 xpd3_c0 d3_q0 trim2_b d3_sel avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum, no dc current
-xnd3_c1 d3_q1 trim2_b d3_sel avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no dc current
 xpd3_c1 d3_q1 trim2 d3_sel avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum, no dc current
 
 * u2 trim select
-xnu2_a0 u2_0 trim0_b u2_p0 avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no dc current
 xpu2_a0 u2_0 trim0 u2_p0 avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum, no dc current
-xnu2_a1 u2_1 trim0 u2_p0 avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no dc current
 xpu2_a1 u2_1 trim0_b u2_p0 avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum, no dc current
-xnu2_a2 u2_2 trim0_b u2_p1 avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no dc current
 xpu2_a2 u2_2 trim0 u2_p1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum, no dc current
-xnu2_a3 u2_3 trim0 u2_p1 avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no dc current
 xpu2_a3 u2_3 trim0_b u2_p1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum, no dc current
-xnu2_a4 u2_4 trim0_b u2_p2 avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no dc current
 xpu2_a4 u2_4 trim0 u2_p2 avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum, no dc current
-xnu2_a5 u2_5 trim0 u2_p2 avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no dc current
 xpu2_a5 u2_5 trim0_b u2_p2 avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum, no dc current
-xnu2_a6 u2_6 trim0_b u2_p3 avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no dc current
 xpu2_a6 u2_6 trim0 u2_p3 avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum, no dc current
-xnu2_a7 u2_7 trim0 u2_p3 avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no dc current
 xpu2_a7 u2_7 trim0_b u2_p3 avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum, no dc current
-xnu2_b0 u2_p0 trim1_b u2_q0 avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no dc current
 xpu2_b0 u2_p0 trim1 u2_q0 avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum, no dc current
-xnu2_b1 u2_p1 trim1 u2_q0 avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no dc current
 xpu2_b1 u2_p1 trim1_b u2_q0 avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum, no dc current
-xnu2_b2 u2_p2 trim1_b u2_q1 avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no dc current
 xpu2_b2 u2_p2 trim1 u2_q1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum, no dc current
-xnu2_b3 u2_p3 trim1 u2_q1 avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no dc current
 xpu2_b3 u2_p3 trim1_b u2_q1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum, no dc current
-xnu2_c0 u2_q0 trim2 u2_sel avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no dc current
 xpu2_c0 u2_q0 trim2_b u2_sel avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum, no dc current
-xnu2_c1 u2_q1 trim2_b u2_sel avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no dc current
 xpu2_c1 u2_q1 trim2 u2_sel avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum, no dc current
 
 * threshold select
-xns_d2 d2_sel tap0_b lower avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no dc current
 xps_d2 d2_sel tap0 lower avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum, no dc current
-xns_u1 u1_sel tap0 lower avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no dc current
 xps_u1 u1_sel tap0_b lower avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum, no dc current
-xns_d3 d3_sel tap0_b upper avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no dc current
 xps_d3 d3_sel tap0 upper avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum, no dc current
-xns_u2 u2_sel tap0 upper avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no dc current
 xps_u2 u2_sel tap0_b upper avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum, no dc current
-xns_lo lower tap1_b vth avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no dc current
 xps_lo lower tap1 vth avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum, no dc current
-xns_hi upper tap1 vth avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, no dc current
 xps_hi upper tap1_b vth avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum, no dc current
 
 * control inverters
