@@ -51,8 +51,8 @@ tolerance: all
 	python3 tools/tolerance.py -j 5
 
 # One job a core: every command bench runs its decks one at a time, so a job is one ngspice run.
-# signoff starts benches in the order of their names, not of their length, so loss_0p2mw and model
-# start after the efficiency decks and the short benches that sort before them.
+# signoff starts the benches of the longest time-out first, and those of equal time-out in the order of
+# their names, so loss_0p2mw, whose two halves run one after the other, starts at once.
 JOBS ?= $(shell nproc)
 
 # signoff exits 0 on PASS and OPEN, non-zero on FAIL and ERROR

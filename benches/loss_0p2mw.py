@@ -14,10 +14,10 @@ import sys
 from decks import ROOT, DeckError, environment, failure, flattened, run_decks, with_header  # noqa: F401
 
 DECK = os.path.join(ROOT, "benches", "loss_0p2mw.sp")
-# the one-segment half holds the speaker power, which moved 0.00105 mW at ss_hot at trtol 2, so it
-# keeps trtol 1; the three-segment half holds only the ratio's denominator, which agreed within
-# 0.08 point at trtol 2 at every corner
-HALVES = {"one": ("0", "1"), "three": ("1", "2")}
+# against trtol 1, the one-segment half at trtol 3 read the ratio within 0.41 point and the speaker
+# power within 0.0006 mW at every corner, and the three-segment half at trtol 2 the ratio within
+# 0.08 point
+HALVES = {"one": ("0", "3"), "three": ("1", "2")}
 WINDOW = ("30e-6", "230e-6")
 
 

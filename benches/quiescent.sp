@@ -1,5 +1,10 @@
 quiescent: start-up from a 100 us avdd ramp with vcore 40 us late, no input, automatic mode
 .param amp=0 offset=0 mode1_v=0 mode0_v=0 mode1_at=1
+* Until vcore comes up, trapezoidal integration leaves the unpowered core's nodes changing sign from
+* step to step and holds the step near 0.4 ns, so the deck at ss_cold ran over an hour. Gear damps
+* that. At tt it read the pop, the release and the window dissipation within 0.3 % of the
+* trapezoidal run and the supply current 1.4 % higher.
+.option method=gear
 .include $ROOT/benches/harness.spice
 .param avdd_from=0 core_from=0 rail_ramp=100u core_delay=40u
 * pvdd is up from the start. With the blocking capacitor at mid-rail, a pvdd ramp from zero would

@@ -44,7 +44,8 @@ xc_late cmp_late cmp_late 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.
 xp_late pk_late pk_late 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xt_late thr_late thr_late 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xls_late avdd_late 0 vcore_late vcore_late en_late_h en_late_l level_shifter
-xrel_late avdd_late 0 amp_late_d hi lo 0 0 en_late_h g2_late g1_late g0_late sum_late release
+xrel_late avdd_late 0 amp_late_d hi lo 0 0 en_late_h g2_late g1_late g0_late sum_late 0 vpk_late release
+xpk_late vpk_late 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 cg_late g0_late 0 40f
 csum_late sum_late 0 10p
 bon_late on_late 0 v = v(g0_late) - 0.5*v(avdd_late) - 0.1
@@ -63,7 +64,8 @@ xc_first cmp_first cmp_first 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as
 xp_first pk_first pk_first 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xt_first thr_first thr_first 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xls_first avdd_first 0 vcore_first vcore_first en_first_h en_first_l level_shifter
-xrel_first avdd_first 0 amp_first_d hi lo 0 0 en_first_h g2_first g1_first g0_first sum_first release
+xrel_first avdd_first 0 amp_first_d hi lo 0 0 en_first_h g2_first g1_first g0_first sum_first 0 vpk_first release
+xpk_first vpk_first 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 cg_first g0_first 0 40f
 csum_first sum_first 0 10p
 bon_first on_first 0 v = v(g0_first) - 0.5*v(avdd_first) - 0.1
@@ -82,7 +84,8 @@ xc_with cmp_with cmp_with 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.
 xp_with pk_with pk_with 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xt_with thr_with thr_with 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xls_with avdd_with 0 vcore_with vcore_with en_with_h en_with_l level_shifter
-xrel_with avdd_with 0 amp_with_d hi lo 0 0 en_with_h g2_with g1_with g0_with sum_with release
+xrel_with avdd_with 0 amp_with_d hi lo 0 0 en_with_h g2_with g1_with g0_with sum_with 0 vpk_with release
+xpk_with vpk_with 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 cg_with g0_with 0 40f
 csum_with sum_with 0 10p
 bon_with on_with 0 v = v(g0_with) - 0.5*v(avdd_with) - 0.1

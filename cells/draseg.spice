@@ -17,7 +17,7 @@ xseg2 pvdd pvss hi lo en1_g sw segment
 xseg3 pvdd pvss hi lo en2_g sw segment
 
 * quiet start: stage held off and integrator held until the bias runs
-xrel avdd avss ib_amp hi lo en2_h en1_h en0_h en2_g en1_g en0_g sum release
+xrel avdd avss ib_amp hi lo en2_h en1_h en0_h en2_g en1_g en0_g sum in vpk release
 
 * level sensing
 xpk avdd avss in vcm vpk ib_pk peak_detector

@@ -1,4 +1,4 @@
-.subckt release avdd avss ibias hi lo en2_h en1_h en0_h en2 en1 en0 sum
+.subckt release avdd avss ibias hi lo en2_h en1_h en0_h en2 en1 en0 sum in vpk
 
 * bias sense
 * sense is pulled up until the integrator's own bias diode carries current, so a missing bias
@@ -117,6 +117,14 @@ xcopy_p2 copy go copy_p avdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0
 xcopy_n2 copy hold copy_n avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off once the stage runs
 xcopy_n1 copy_n lo_hold avss avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
 xr3 copy sum avss sky130_fd_pr__res_high_po w=0.69 l=846.4 $ 400 kohm, equal to R2
+
+* peak hold follows the input
+* While the stage is held, the peak detector's capacitor is tied to the input pin. Its charge device
+* runs open loop on the avdd ramp and left a level over the thresholds that the bleed takes
+* milliseconds to remove, so the controller came up at two segments with no input at ss_cold. Emptied
+* to avss instead, the controller still stepped to two segments 34 us after the release at ss_cold.
+xfollow_n vpk hold in avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, 10 pF follows within a microsecond
+xfollow_p vpk go in avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum, for the input's upper half
 
 * wire loads
 cw1 sense avss 2f

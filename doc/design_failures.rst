@@ -262,3 +262,29 @@ Start-up deck over its time-out
    30 minutes that a bench run may take without ``minutes``, with eight runs sharing the machine, so
    its rows had no value there. The bench now sets ``minutes = 100``, as the other whole-circuit
    decks do.
+
+Held peak level after the avdd ramp
+   With the rails ramped from zero, the peak detector's charge device runs open loop while the bias
+   comes up, and the held level ends over the lowest threshold. The bleed takes milliseconds to remove
+   it, so at ss_cold the controller stepped to two segments at 127 us with no input, and the start-up
+   deck's segment rows would miss there (``signoff sim`` of ``quiescent`` at ss_cold with gear
+   integration, extracted core). Emptying the capacitor to avss while the stage is held was not enough:
+   the controller still stepped to two segments 34 us after the release. The release cell now ties
+   the held level to the input pin until it lets the stage go, so the peak detector starts balanced.
+
+Trapezoidal ringing before vcore
+   Until vcore comes up, the logic inputs and the kit models' body nodes of the unpowered core cells
+   have time constants far under the step, and trapezoidal integration left them changing sign from
+   step to step. The solver held its step near 0.4 ns through that stretch, so the start-up deck at
+   ss_cold had not finished after 63 CPU-minutes, against 25.8 at tt. A damped capacitor on vcore, or
+   a clock that follows the vcore rail, did not change the step (45 us runs at ss_cold). Gear
+   integration damps the ringing and ran the first 45 us in 31 k points against 65 k. At tt it reads
+   the pop, the release time and the window dissipation within 0.3 % of the trapezoidal run, and the
+   supply current 1.4 % higher (0.1302 against 0.1284 mA, with the row at 0.5 mA).
+
+CI over its two hours
+   The clean run of commit 9c180de took 122.5 minutes on 8 cores, over CI's 120. signoff starts the
+   benches with the longest time-out first and those of equal time-out by name, so with every
+   whole-circuit bench at 100 minutes the loss bench began after ``eff_20mw``, about 23 minutes in,
+   and its two halves, run one after the other, ended about 113 minutes in. The Makefile's note had the
+   order by name alone. The loss bench now has the longest time-out and starts first.

@@ -1,9 +1,9 @@
 step_down: automatic record from 20 mW down to 0.2 mW, segments chosen by the controller
-* The tone is 1.188 V peak (the eff_20mw input) until 0.6 ms, then 0.1223 V (the loss_0p2mw input),
+* The tone is 1.188 V peak (the eff_20mw input) until 0.6 ms, then 0.1208 V (the loss_0p2mw input),
 * changed at a zero crossing. The harness source holds mid-rail (amp=0) and the tone enters as a
 * current into in, which with the harness's 1 kohm is the same as a source of that voltage behind it.
 .param amp=0 offset=0 mode1_v=0 mode0_v=0 mode1_at=1
-.param amp_high=1.188 amp_low=0.1223 t_drop=0.6m
+.param amp_high=1.188 amp_low=0.1208 t_drop=0.6m
 .include $ROOT/benches/harness.spice
 btone 0 in i = (time < {t_drop} ? {amp_high} : {amp_low}) * sin(2 * 3.14159265358979 * 10k * time) / 1k
 * A record of the segment count, not an efficiency figure: the step limit is 10 ns, not 2 ns.

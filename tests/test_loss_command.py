@@ -50,8 +50,8 @@ def test_each_half_takes_its_own_trtol():
     (one_mode, one_trtol), (three_mode, three_trtol) = command.HALVES["one"], command.HALVES["three"]
     one = command.half_deck(DECK, "one", one_mode, "h", "c", one_trtol)
     three = command.half_deck(DECK, "three", three_mode, "h", "c", three_trtol)
-    assert ".option xtrtol=1" in one.splitlines() and ".option xtrtol=2" not in one
-    assert ".option xtrtol=2" in three.splitlines() and ".option xtrtol=1" not in three
+    assert ".option xtrtol=3" in one.splitlines() and ".option xtrtol=2" not in one
+    assert ".option xtrtol=2" in three.splitlines() and ".option xtrtol=3" not in three
 
 
 def test_a_deck_that_sets_xtrtol_twice_fails():
@@ -78,6 +78,7 @@ def test_the_project_deck_flattens_and_sets_mode1_once():
     assert len(params) == 1 and " mode1_v=1 " in params[0]
     assert ".option xtrtol=1" in text
     assert text.index(".option xtrtol=1") < text.index(".option klu")
+    assert ".option xtrtol=3" not in text
 
 
 @pytest.mark.parametrize("log, code, failed", [
