@@ -51,8 +51,8 @@ tolerance: all
 	python3 tools/tolerance.py -j 5
 
 # One job a core: every command bench runs its decks one at a time, so a job is one ngspice run.
-# signoff starts the benches of the longest time-out first, and those of equal time-out in the order of
-# their names, so loss_0p2mw, whose two halves run one after the other, starts at once.
+# signoff starts the benches in the order in which the rows first name them, the locked rows first, so
+# eff_20mw and eff_2mw start at once and loss_0p2mw, the longest, as soon as the first of them ends.
 JOBS ?= $(shell nproc)
 
 # signoff exits 0 on PASS and OPEN, non-zero on FAIL and ERROR

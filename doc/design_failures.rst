@@ -284,7 +284,9 @@ Trapezoidal ringing before vcore
 
 CI over its two hours
    The clean run of commit 9c180de took 122.5 minutes on 8 cores, over CI's 120. signoff starts the
-   benches with the longest time-out first and those of equal time-out by name, so with every
-   whole-circuit bench at 100 minutes the loss bench began after ``eff_20mw``, about 23 minutes in,
-   and its two halves, run one after the other, ended about 113 minutes in. The Makefile's note had the
-   order by name alone. The loss bench now has the longest time-out and starts first.
+   benches in the order in which the rows first name them, the locked rows first, so the loss bench
+   began when the first ``eff_20mw`` run ended, about 23 minutes in, and its two halves, run one after
+   the other, ended about 113 minutes in. The Makefile's note had the order by name. The one-segment
+   half now runs at trtol 3, which agrees with trtol 1 at every corner and shortens that chain by
+   about a third, and the start-up deck, the 2 mW deck and every point of the whole circuit cost less
+   (see ``ci_time`` in ``signoff/pending``).

@@ -268,20 +268,21 @@ quotes the last clean run; the datasheet is open (``datasheet`` in ``signoff/pen
        start-up energy burnt in the speaker.
      - The ``release`` cell holds both switches of every segment off and runs the integrator on a
        copy of the switch node until the bias has run for about 120 us at tt, then starts the stage
-       about 250 ns into a low phase. The quiescent deck is a start-up from a 100 us avdd ramp with
-       vcore 40 us late, and opens its window once the speaker stays within 2 mV. pvdd is up from the
-       start in that deck, because with the blocking capacitor started at mid-rail a pvdd ramp from
-       zero forwards the high-side drain diode with the stage off, which no release can prevent.
+       about 250 ns into a low phase. Until then it ties the peak detector's held level to the input
+       pin, which the ramp had left over the thresholds at ss_cold. The quiescent deck is a start-up
+       from a 100 us avdd ramp with vcore 40 us late, runs with gear integration, and opens its window
+       once the speaker stays within 2 mV. pvdd is up from the start in that deck, because with the
+       blocking capacitor started at mid-rail a pvdd ramp from zero forwards the high-side drain diode
+       with the stage off, which no release can prevent.
      - Rows ``startup_pop``, ``quiescent_window_dissipation`` and ``release_after_bias``, and the
        speaker's DC power in every efficiency and loss window (``speaker_dc_20mw``,
        ``speaker_dc_2mw``, ``speaker_dc_0p2mw_one``, ``speaker_dc_0p2mw_three``). The planted
-       ``release_ignores_bias.patch`` fails ``release_after_bias`` on the ``startup`` bench. With the
-       3.2 pF timer (``signoff sim`` of ``quiescent``, extracted core): pop 3.7 mV at tt, 15.0 mV at ff_hot
-       and 11.9 mV at ss_hot, window dissipation at most 0.0065 % of the supply power, and no figure
-       at ss_cold, whose run had not finished after 63 CPU-minutes; ``startup`` (schematic)
-       puts the release 93.4 to 157.8 us after the bias starts over the four corners. The clean run of
-       commit 9c180de, with the former 2.3 pF timer, read 52 mV at ff_hot, where the release came
-       during the avdd ramp, and 12.2 mV at ss_hot.
+       ``release_ignores_bias.patch`` fails ``release_after_bias`` on the ``startup`` bench. The clean
+       run of commit afaabcd reads a pop of 3.6 mV at tt, 5.4 mV at ff_hot, 8.7 mV at ss_cold and
+       12.4 mV at ss_hot, window dissipation at most 0.0080 % of the supply power, one segment in every
+       window, and the release 93.4 to 157.8 us after the bias starts (``startup``, schematic). The
+       clean run of commit 9c180de, with the former 2.3 pF timer, read 52 mV at ff_hot, where the
+       release came during the avdd ramp.
    * - G3
      - high
      - The clean run at review took 72.6 minutes on 8 cores and about 545 CPU-minutes, several times
@@ -292,9 +293,13 @@ quotes the last clean run; the datasheet is open (``datasheet`` in ``signoff/pen
        trtol 2, where its ratio agreed within 0.08 point at every corner. The plates over the switch
        arrays took 5 % of the points back from the faster rail ring. The quiet start's release cell
        and the budgeted decoupling's ring made every whole-circuit point dearer, and the start-up deck
-       is longer, so the total rose. ``ci_time`` stays open with its three attempts.
+       is longer, so the total rose to 785 CPU-minutes. Then the loss bench's one-segment half went to
+       trtol 3, which agrees with trtol 1 at every corner, the start-up deck to gear integration, the
+       2 mW window to 50 to 250 us, and the reference ladder to lone pfet switches. ``ci_time`` stays
+       open with its attempts.
      - The clean run of ``.ci/run`` on commit 9c180de: 122.5 minutes on 8 cores and 785 CPU-minutes
-       (``/usr/bin/time -v``), with the spec check alone at 112 minutes.
+       (``/usr/bin/time -v``), with the spec check alone at 112 minutes. On commit afaabcd: 95.9
+       minutes and 622 CPU-minutes, with the spec check at 87 minutes.
    * - G4
      - medium
      - ``cells/decap.spice`` put 150 pF of MIM in each of twelve banks, about 0.9 mm2, twenty to forty
@@ -304,7 +309,7 @@ quotes the last clean run; the datasheet is open (``datasheet`` in ``signoff/pen
        segment's switch array; pvdd and pvss come in on two pins each. The rail bounce at 20 mW misses
        its 100 mV row after three attempts inside the budget (``rail_bounce_20mw`` in
        ``signoff/pending``).
-     - The README's area table (``tools/area.py``, an estimate, 0.1491 mm2); rows
+     - The README's area table (``tools/area.py``, an estimate, 0.1494 mm2); rows
        ``rail_bounce_20mw``, ``dead_time_20mw`` and ``dead_time_20mw_longest``. At tt before the
        release cell took its share: 118.7 mV, least dead time 5.35 ns and longest 5.77 ns
        (``signoff sim eff_20mw`` on commit 5638fd0, extracted core).
@@ -328,8 +333,10 @@ quotes the last clean run; the datasheet is open (``datasheet`` in ``signoff/pen
      - The 0.2 mW speaker power spanned 4.3 % over the corners, so ss_hot missed its window by 0.7 %.
      - A 6.25 pF integrating capacitor raised the loop gain at 10 kHz about 1.5 times but moved tt
        and ss_hot alike, so the capacitor is back at 10 pF. The cause of the 1.4 % amplitude that
-       ss_hot loses outside the loop's correction is not found, and the row stays open
-       (``load_power_0p2mw`` in ``signoff/pending``).
-     - Row ``load_power_0p2mw``; the one-segment halves of ``signoff sim loss_0p2mw`` at tt and
-       ss_hot on commit eb7e7d3 (0.2061 and 0.1999 mW) and a second segment forced at ss_hot
-       (0.2009 mW), extracted core.
+       ss_hot loses outside the loop's correction is not found. With the quiet start the span fell to
+       2.7 % with tt 0.5 % over the window, and the input was set again from the tt run (0.1208 V),
+       as every deck's input is set.
+     - Row ``load_power_0p2mw``, met at every corner in the clean run of commit afaabcd (0.2000 mW at
+       tt, 0.2025 mW at ff_hot, 0.1998 mW at ss_cold, 0.1976 mW at ss_hot); the one-segment halves
+       of ``signoff sim loss_0p2mw`` at tt and ss_hot on commit eb7e7d3 (0.2061 and 0.1999 mW) and a
+       second segment forced at ss_hot (0.2009 mW), extracted core.

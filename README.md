@@ -49,27 +49,25 @@ The drawn blocks, each from `signoff run signoff/NAME.toml` (extracted layout, t
 | nonoverlap | 53.6 x 39.0 um | dead time at the power gates, 4 to 8 ns | 4.19 ns (ff_hot at -40 C), 7.68 ns (ss_hot) | SIGNOFF PASS |
 | seg_driver | 42.5 x 31.2 um | gate edge, at most 1 ns | 0.64 ns (ss_hot) | SIGNOFF PASS |
 
-Whole-circuit figures from the clean run of the whole configuration on commit 9c180de (`.ci/run` with
+Whole-circuit figures from the clean run of the whole configuration on commit afaabcd (`.ci/run` with
 an empty HOME, extracted core with merged fingers, options as under "Solver options", inputs 1.188,
-0.3773 and 0.1223 V set from tt runs before the quiet start). That run ended with errors, because the
-start-up deck ran past its 30-minute time-out at tt and ss_cold (see "CI time"), so its quiescent
-figures come from the runs under "Start-up".
+0.3773 and 0.1208 V set from tt runs).
 
 | Figure | tt | ff_hot | ss_cold | ss_hot | Limit |
 |---|---|---|---|---|---|
 | eff_20mw efficiency, three segments | 89.87 % | 88.92 % | 90.65 % | 88.91 % | at least 80 % |
-| eff_20mw speaker power | 19.85 mW | 19.91 mW | 19.79 mW | 19.74 mW | 19.6 to 20.4 mW |
-| eff_20mw dead time at the power gates, least and longest | 5.35, 5.77 ns | 5.03, 5.43 ns | 5.82, 6.28 ns | 7.25, 7.79 ns | 4 to 8 ns |
-| eff_20mw rail bounce, pvdd-pvss at the chip | 120.1 mV | 140.4 mV | 99.7 mV | 100.1 mV | at most 100 mV, open |
-| eff_2mw efficiency, controller | 72.48 % | 67.41 % | 76.68 % | 72.57 % | at least 55 % |
-| eff_2mw speaker power | 2.000 mW | 2.006 mW | 1.989 mW | 1.978 mW | 1.96 to 2.04 mW |
-| eff_2mw dead time at the power gates, least and longest | 5.39, 5.76 ns | 5.04, 5.42 ns | 5.86, 6.26 ns | 7.29, 7.78 ns | 4 to 8 ns |
-| eff_2mw model agreement | 0.25 point | 0.35 point | 0.17 point | 0.15 point | at most 3 points |
-| loss_0p2mw stage loss, one over three segments | 52.97 % | 50.87 % | 56.17 % | 59.16 % | at most 75 % |
-| loss_0p2mw speaker power, one segment | 0.2050 mW | 0.2079 mW | 0.2048 mW | 0.2024 mW | 0.196 to 0.204 mW, open |
-| loop_polarity, switch node below mid-rail | 99.03 mV | 99.38 mV | 99.50 mV | 99.26 mV | 95 to 105 mV |
+| eff_20mw speaker power | 19.85 mW | 19.92 mW | 19.79 mW | 19.74 mW | 19.6 to 20.4 mW |
+| eff_20mw dead time at the power gates, least and longest | 5.34, 5.77 ns | 5.03, 5.43 ns | 5.83, 6.29 ns | 7.25, 7.80 ns | 4 to 8 ns |
+| eff_20mw rail bounce, pvdd-pvss at the chip | 118.6 mV | 138.8 mV | 101.7 mV | 99.8 mV | at most 100 mV, open |
+| eff_2mw efficiency, controller | 72.48 % | 67.43 % | 76.69 % | 72.60 % | at least 55 % |
+| eff_2mw speaker power | 2.000 mW | 2.008 mW | 1.989 mW | 1.980 mW | 1.96 to 2.04 mW |
+| eff_2mw dead time at the power gates, least and longest | 5.38, 5.76 ns | 5.04, 5.42 ns | 5.83, 6.27 ns | 7.24, 7.78 ns | 4 to 8 ns |
+| eff_2mw model agreement | 0.25 point | 0.37 point | 0.16 point | 0.14 point | at most 3 points |
+| loss_0p2mw stage loss, one over three segments | 53.17 % | 51.06 % | 56.31 % | 58.83 % | at most 75 % |
+| loss_0p2mw speaker power, one segment | 0.2000 mW | 0.2025 mW | 0.1998 mW | 0.1976 mW | 0.196 to 0.204 mW |
+| loop_polarity, switch node below mid-rail | 99.20 mV | 99.58 mV | 99.79 mV | 99.53 mV | 95 to 105 mV |
 
-The speaker's DC power is at most 0.029 % of the load power in every efficiency and loss window (rows
+The speaker's DC power is at most 0.019 % of the load power in every efficiency and loss window (rows
 `speaker_dc_*`, at most 0.5 %).
 
 eff_20mw holds three segments and eff_2mw two all through their windows, the loss bench's two halves
@@ -80,45 +78,41 @@ overlap of up to 4.2 ns. With a 2 ns limit the same edge in `eff_20mw` at ff_hot
 efficiency over 30 to 110 us moves from 89.934 to 89.937 % (two `signoff sim` runs of that deck cut to
 110 us at ff_hot, one with each limit, extracted core), so the efficiency decks carry the 2 ns limit.
 
-The 0.2 mW input is set from the tt run at the 2 ns step limit, where 0.1164 V gave 0.1813 mW (clean run
-of commit 039a0ca). The 0.1223 V that this gives lands on 0.2006 mW at tt, but the corners span 4.3 %
-(0.1946 mW at ss_hot to 0.2029 mW at ff_hot), more than the 4 % width of the 2 % window, so ss_hot stays
-0.7 % under its floor. An earlier input set from a run at the 50 ns step limit (0.1164 V) missed at every
-corner but tt. A 6.25 pF integrating capacitor, the third attempt, raised the loop gain at 10 kHz about
-1.5 times but moved tt and ss_hot alike (0.2061 and 0.1999 mW, one-segment halves of `signoff sim
-loss_0p2mw` on commit eb7e7d3), so the capacitor is back at 10 pF. With the quiet start the same input
-gives 0.2024 to 0.2079 mW (table above), a span of 2.7 %, so tt now lies 0.5 % over the window. Setting
-the input again from the tt run, as the other decks' inputs are set, would scale every corner by
-0.2/0.2050 and put all four inside (0.1975 to 0.2028 mW), a projection. 0.1208 V gave 0.1999 mW at tt
-(one-segment half of `signoff sim loss_0p2mw` in a copy of commit 7d49071); the other corners have not
-been run with it. The row stays open.
+The 0.2 mW input was first set from the tt run at the 2 ns step limit, where 0.1164 V gave 0.1813 mW
+(clean run of commit 039a0ca). The 0.1223 V that this gave landed on 0.2006 mW at tt, but the corners
+spanned 4.3 % (0.1946 mW at ss_hot to 0.2029 mW at ff_hot), more than the 4 % width of the 2 % window. A
+6.25 pF integrating capacitor raised the loop gain at 10 kHz about 1.5 times but moved tt and ss_hot
+alike (0.2061 and 0.1999 mW, one-segment halves of `signoff sim loss_0p2mw` on commit eb7e7d3), so the
+capacitor is back at 10 pF. With the quiet start the same input gave 0.2024 to 0.2079 mW, a span of
+2.7 % with tt 0.5 % over the window (clean run of commit 9c180de). The input is now set again from the
+tt run, as the other decks' inputs are: 0.1208 V gave 0.1999 mW at tt (`signoff sim` on commit 7d49071),
+and the clean run of commit afaabcd reads 0.1976 to 0.2025 mW, inside the window at every corner.
 
 ### Start-up
 
 The `release` cell holds both switches of every segment off until the bias has run for about 120 us at
 tt (about 85 us at ff_hot, where the bias runs fastest), and meanwhile closes the integrator's loop through a copy of the switch node made from the low phase,
-so the modulator waits at its own operating point. It then starts the stage about 250 ns into a low
-phase, where the inductor current of a settled 50 % duty crosses zero. The release needs no pin. The
-start-up deck (`quiescent`) ramps avdd in 100 us with vcore 40 us later and no input, and opens its
-current window once the speaker stays within 2 mV until the end at 280 us. pvdd is up from the start in
-that deck, because with the blocking capacitor started at mid-rail a pvdd ramp from zero forwards the
-high-side drain diode and discharges the capacitor through the speaker with the stage off. Decks with
-the rails up from t = 0 start with the bias running and the release timer run out.
+so the modulator waits at its own operating point. It also ties the peak detector's held level to the
+input pin, so the controller does not come up on a level left by the ramp. It then starts the stage
+about 250 ns into a low phase, where the inductor current of a settled 50 % duty crosses zero. The
+release needs no pin. The start-up deck (`quiescent`) ramps avdd in 100 us with vcore 40 us later and no
+input, and opens its current window once the speaker stays within 2 mV until the end at 280 us. pvdd is
+up from the start in that deck, because with the blocking capacitor started at mid-rail a pvdd ramp from
+zero forwards the high-side drain diode and discharges the capacitor through the speaker with the stage
+off. Decks with the rails up from t = 0 start with the bias running and the release timer run out.
 
-The table is from `signoff sim signoff/draseg.toml quiescent` (extracted core) with the 3.2 pF timer.
-The run at ss_cold had not finished after 63 CPU-minutes and was stopped, so ss_cold has no start-up
-figure yet; in the clean run of commit 9c180de it also ran past the 30-minute limit. That clean run,
-with the former 2.3 pF timer, released at 93.8 us at ff_hot, during the ramp, and read a pop of 52 mV
-there (see `doc/design_failures.rst`).
+The table is from `signoff sim signoff/draseg.toml quiescent` on each corner (extracted core, gear
+integration, commit afaabcd), with eight to ten runs sharing the machine.
 
-| Figure | tt | ff_hot | ss_hot | Limit |
-|---|---|---|---|---|
-| speaker's largest excursion during start-up | 3.7 mV | 15.0 mV | 11.9 mV | at most 20 mV |
-| first switching edge | 155.7 us | 120.5 us | 174.8 us | |
-| window start, speaker settled | 177 us | 149 us | 203 us | |
-| speaker dissipation in the window, share of the supply power | 0.0065 % | 0.0052 % | 0.0063 % | at most 1 % |
-| supply current with no input | 0.128 mA | 0.174 mA | 0.124 mA | at most 0.5 mA at tt |
-| CPU minutes of the run | 25.8 | 28.7 | 20.8 | |
+| Figure | tt | ff_hot | ss_cold | ss_hot | Limit |
+|---|---|---|---|---|---|
+| speaker's largest excursion during start-up | 3.6 mV | 5.4 mV | 8.7 mV | 12.4 mV | at most 20 mV |
+| first switching edge | 155.7 us | 120.7 us | 205.7 us | 174.8 us | |
+| window start, speaker settled | 180 us | 140 us | 232 us | 203 us | |
+| speaker dissipation in the window, share of the supply power | 0.0065 % | 0.0055 % | 0.0080 % | 0.0061 % | at most 1 % |
+| supply current with no input | 0.131 mA | 0.188 mA | 0.095 mA | 0.125 mA | at most 0.5 mA at tt |
+| segments in the window | 1 | 1 | 1 | 1 | 1 |
+| wall minutes of the run | 15 | 18 | 17 | 16 | |
 
 The `startup` bench (schematic) puts the release 116.7 us (tt), 93.4 us (ff_hot), 157.8 us (ss_cold) and
 133.4 us (ss_hot) after the bias starts, the same in every rail order, against a row of at least 10 us.
@@ -139,10 +133,10 @@ cells over the flow's utilisation.
 |---|---|---|---|---|
 | decap | 8 | 9708 | 0.0777 | estimate |
 | power_switch | 3 | 7200 | 0.0216 | estimate |
-| ref_ladder | 1 | 9853 | 0.0099 | estimate |
+| ref_ladder | 1 | 9698 | 0.0097 | estimate |
 | peak_detector | 1 | 9479 | 0.0095 | estimate |
 | integrator_passives | 1 | 7813 | 0.0078 | estimate |
-| release | 1 | 4665 | 0.0047 | estimate |
+| release | 1 | 5170 | 0.0052 | estimate |
 | int_amp | 1 | 4418 | 0.0044 | estimate |
 | seg_driver | 3 | 1327 | 0.0040 | layout |
 | seg_ctrl | 1 | 2548 | 0.0025 | estimate, synthesis |
@@ -152,14 +146,14 @@ cells over the flow's utilisation.
 | pwm_comparator | 1 | 808 | 0.0008 | layout |
 | level_shifter | 8 | 76 | 0.0006 | estimate |
 | sky130_fd_sc_hd__buf_2 | 10 | 5 | 0.0001 | kit cell |
-| total | | | 0.1491 | budget 0.15 |
+| total | | | 0.1494 | budget 0.15 |
 
 ### Solver options
 
 The whole-circuit decks use KLU with device bypass and limit the step to 2 ns (`benches/solver.spice`).
 ngspice cuts the truncation-error tolerance trtol from 7 to 1 wherever an XSPICE device is present, here
 the controller's bridges. The decks keep 7 (`xtrtol=7`), which halves their time points, except the loss
-deck, which keeps 1.
+bench, whose one-segment half runs at 3 and three-segment half at 2.
 
 `make tolerance` (`tools/tolerance.py`) runs the two decks of least margin under candidate sets of
 options, each in its own copy of the project with the loss deck's own xtrtol removed, against a tighter
@@ -214,9 +208,30 @@ of commit b6d7088 with the deck's xtrtol at 2) against the clean run at trtol 1:
 
 The ratio agrees within 0.08 point, but the speaker power at ss_hot moves 0.00105 mW, over the 0.001 mW
 that `make tolerance` allows it, and trtol 3 stopped at ss_hot on a timestep too small at a co-simulation
-event. The one-segment half, which holds the speaker power, keeps trtol 1. The three-segment half holds
-only the ratio's denominator and runs at trtol 2. Its speaker DC row (`speaker_dc_0p2mw_three`) was not
-compared between the two.
+event in the 460 us transient. The three-segment half holds only the ratio's denominator and runs at
+trtol 2. Its speaker DC row (`speaker_dc_0p2mw_three`) was not compared between the two.
+
+The one-segment half ran again at trtol 3 and 7 from the decks of the clean run of commit 9c180de (0.1223 V
+input, ngspice on that run's one-segment deck with its xtrtol changed, read with that run's three-segment
+half at trtol 2). At trtol 3 it ran through at every corner and agrees with trtol 1 within 0.41 point of
+ratio and 0.0006 mW of speaker power, so the one-segment half now runs at trtol 3. At trtol 7 its stage
+loss reads 2.7 % high at ss_hot, with or without a 1 ns step limit. The three-segment half at trtol 3 moved
+the ratio at ss_hot by 0.28 point against trtol 2 and was not taken.
+
+| One-segment half | tt | ff_hot | ss_cold | ss_hot | CPU min a run |
+|---|---|---|---|---|---|
+| trtol 1, ratio | 52.97 % | 50.87 % | 56.17 % | 59.16 % | 42 to 49, eight runs at once |
+| trtol 3, ratio | 53.37 % | 51.01 % | 56.22 % | 59.09 % | 23 to 33, seven to ten at once |
+| trtol 7, ratio | | | | 60.76 % | 15 |
+| trtol 7 with a 1 ns limit, ratio | | | | 60.72 % | 18 |
+| trtol 1, speaker power | 0.2050 mW | 0.2079 mW | 0.2048 mW | 0.2024 mW | |
+| trtol 3, speaker power | 0.2047 mW | 0.2074 mW | 0.2042 mW | 0.2023 mW | |
+| trtol 7, speaker power | | | | 0.2026 mW | |
+
+The start-up deck runs with gear integration (see `doc/design_failures.rst`). Against the trapezoidal run
+at tt (extracted core, 3.2 pF timer), gear reads the pop 3.740 against 3.747 mV, the same release time,
+the window dissipation 0.00656 against 0.00654 % and the supply current 0.1302 against 0.1284 mA, and takes
+17.4 against 25.8 CPU-minutes; at ss_cold the trapezoidal run had not finished after 63 CPU-minutes.
 
 At trtol 7 with the 50 ns limit, `loop_polarity` at tt read 106.2 mV and `quiescent` at tt 0.164 mA, against
 99.3 mV and 0.147 mA at trtol 1. With the 2 ns limit they read 98.7 mV and 0.147 mA (`signoff sim`, extracted
@@ -224,27 +239,33 @@ core), so every whole-circuit deck carries that limit.
 
 ### CI time
 
-The clean run of `.ci/run` on commit 9c180de, faults included, took 122.5 minutes on an 8-core machine with
-one job a core, and 785 CPU-minutes in all (`/usr/bin/time -v` over the whole run, with an empty HOME).
-The spec check of `signoff/draseg.toml` took 112 of those minutes. It ended with errors, because the
-start-up deck ran past its 30-minute time-out at tt and ss_cold, and with the start-up pop at ff_hot over
-its row; both are fixed on the following commit (see "Start-up"), which has not had a clean run. signoff
-starts benches in the order of their names, with eight jobs, so the loss bench's four corners began
-about 23 minutes in, after the efficiency decks. The one-segment halves took 42 to 49 minutes and the
-three-segment halves 35 to 38 minutes each, with eight jobs sharing the machine, and the last ended about
-113 minutes in.
+The clean run of `.ci/run` on commit afaabcd, faults included, took 95.9 minutes on an 8-core machine with
+one job a core, and 622 CPU-minutes in all (`/usr/bin/time -v` over the whole run, with an empty HOME:
+37197 s user and 126 s system). The spec check of `signoff/draseg.toml` took 87 of those minutes and the
+faults 6.6. Its only failures were the open rail bounce and the 0.2 mW speaker power's pending row, which
+that run met at every corner and which is now removed. signoff starts the benches in the order in which
+the rows first name them, the locked rows first, so `eff_20mw` and `eff_2mw` start at once (20 to 25
+minutes each) and the loss bench as soon as the first of them ends. Its one-segment halves took 28 to 31
+minutes and its three-segment halves 30 to 33, so the last ended 88 minutes in. The start-up deck took 15
+to 18 minutes a corner.
+
+The clean run of commit 9c180de took 122.5 minutes and 785 CPU-minutes, over CI's 120, with the start-up
+deck past its time-out at two corners. These changes brought it down: the loss bench's one-segment half
+runs at trtol 3 (see "Solver options"), the start-up deck with gear integration, the 2 mW window opens at
+50 us in a 250 us deck, and the reference ladder's switches are lone pfets, which took 62 of about 560
+transistors out of every whole-circuit run and 6 % of its time (20 us of `eff_20mw` at tt, 105 against
+112 s with the same load beside it).
 
 Earlier clean runs took 61 minutes and 422 CPU-minutes (commit b6d7088), 66 minutes and 433 CPU-minutes
 with the controller's benches (commit 0d1ec55), and 72.6 minutes and about 545 CPU-minutes with the model
-(commit 6859f77). Three changes were made for the CPU budget: `eff_2mw` runs the whole circuit, the
-model's block decks and the model in one bench, which removes four whole-circuit runs at 2 mW; command
-benches run their decks one at a time; and the loss bench's three-segment half runs at trtol 2. The quiet
-start's release cell, the budgeted decoupling, whose rail rings at about 180 MHz against 85 MHz before,
-and the longer start-up deck then made every whole-circuit run dearer: `eff_20mw` at tt went from about
-12 to 17 CPU-minutes alone on the machine (`signoff sim` before and after the decoupling change), and
-the loss halves took 35 to 49 minutes against 26 to 31 CPU-minutes in the run on commit b6d7088. The whole run is over the 200
-CPU-minutes that 2 cores allow in 120 minutes, and over the 30 minutes aimed at on 8 cores (`ci_time` in
-`signoff/pending`). The cost of a time point, about 3.5 ms in ~300 BSIM devices, is the lever left.
+(commit 6859f77). `eff_2mw` runs the whole circuit, the model's block decks and the model in one bench,
+command benches run their decks one at a time, and the loss bench's three-segment half runs at trtol 2.
+The quiet start's release cell and the budgeted decoupling, whose rail rings at about 180 MHz against
+85 MHz before, made every whole-circuit point dearer. The whole run is still over the 160 CPU-minutes of
+this step, the 200 that 2 cores allow in 120 minutes, and the 30 minutes aimed at on 8 cores (`ci_time`
+in `signoff/pending`). A Newton iteration of the whole circuit costs about 1 ms, 0.6 ms of it in device
+evaluation, nearly in proportion to the transistors, and the 2 ns step limit sets about 40 % of the
+points; the 20 mW deck at tt takes 23.6 k points and 90 k iterations for its first 20 us.
 
 ### Other results
 
