@@ -102,7 +102,8 @@ zero forwards the high-side drain diode and discharges the capacitor through the
 off. Decks with the rails up from t = 0 start with the bias running and the release timer run out.
 
 The table is from `signoff sim signoff/draseg.toml quiescent` on each corner (extracted core, gear
-integration, commit afaabcd), with eight to ten runs sharing the machine.
+integration, on the tree of commit afaabcd), with eight to ten runs sharing the machine. The clean run
+of that commit reads the same pop at every corner and the same figures at tt.
 
 | Figure | tt | ff_hot | ss_cold | ss_hot | Limit |
 |---|---|---|---|---|---|
@@ -247,7 +248,9 @@ that run met at every corner and which is now removed. signoff starts the benche
 the rows first name them, the locked rows first, so `eff_20mw` and `eff_2mw` start at once (20 to 25
 minutes each) and the loss bench as soon as the first of them ends. Its one-segment halves took 28 to 31
 minutes and its three-segment halves 30 to 33, so the last ended 88 minutes in. The start-up deck took 15
-to 18 minutes a corner.
+to 18 minutes a corner. The clean run of commit fbd7e02, which removed that pending row, took 95.5
+minutes and 651 CPU-minutes (38952 s user and 128 s system) and ended SIGNOFF OPEN, with the rail
+bounce its one open row, and SIGNOFF PASS for the three drawn blocks.
 
 The clean run of commit 9c180de took 122.5 minutes and 785 CPU-minutes, over CI's 120, with the start-up
 deck past its time-out at two corners. These changes brought it down: the loss bench's one-segment half
