@@ -98,9 +98,10 @@ The four simulated corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, high R a
 Whole-circuit results
 ---------------------
 
-From the clean run of the whole configuration on commit 0d1ec55 (``.ci/run``, extracted core). Efficiency
-counts every supply and corrects the supply energy for the energy stored in the off-chip parts over the
-window of two 10 kHz periods.
+From the clean run of the whole configuration on commit afaabcd (``.ci/run`` with an empty HOME,
+extracted core, inputs of 1.188, 0.3773 and 0.1208 V set from tt runs). Later commits change only text,
+so this is the design as it stands. Efficiency counts every supply and corrects the supply energy for the
+energy stored in the off-chip parts over the window of two 10 kHz periods.
 
 .. list-table::
    :header-rows: 1
@@ -112,60 +113,89 @@ window of two 10 kHz periods.
      - ss_hot
      - Limit
    * - Efficiency at 20 mW, three segments
-     - 89.72 %
-     - 88.78 %
-     - 90.50 %
-     - 88.77 %
+     - 89.87 %
+     - 88.92 %
+     - 90.65 %
+     - 88.91 %
      - at least 80 %
+   * - Speaker power at 20 mW
+     - 19.85 mW
+     - 19.92 mW
+     - 19.79 mW
+     - 19.74 mW
+     - 19.6 to 20.4 mW
+   * - Dead time at the power gates at 20 mW, least and longest
+     - 5.34, 5.77 ns
+     - 5.03, 5.43 ns
+     - 5.83, 6.29 ns
+     - 7.25, 7.80 ns
+     - 4 to 8 ns
+   * - Rail bounce at 20 mW, pvdd to pvss at the chip
+     - 118.6 mV
+     - 138.8 mV
+     - 101.7 mV
+     - 99.8 mV
+     - at most 100 mV, not met
    * - Efficiency at 2 mW, controller
-     - 72.51 %
-     - 67.50 %
-     - 76.68 %
-     - 72.59 %
+     - 72.48 %
+     - 67.43 %
+     - 76.69 %
+     - 72.60 %
      - at least 55 %
+   * - Speaker power at 2 mW
+     - 2.000 mW
+     - 2.008 mW
+     - 1.989 mW
+     - 1.980 mW
+     - 1.96 to 2.04 mW
+   * - Dead time at the power gates at 2 mW, least and longest
+     - 5.38, 5.76 ns
+     - 5.04, 5.42 ns
+     - 5.83, 6.27 ns
+     - 7.24, 7.78 ns
+     - 4 to 8 ns
    * - Stage loss at 0.2 mW, one over three segments
-     - 53.11 %
-     - 50.69 %
-     - 56.10 %
-     - 58.92 %
+     - 53.17 %
+     - 51.06 %
+     - 56.31 %
+     - 58.83 %
      - at most 75 %
-   * - Speaker power of the 20, 2 and 0.2 mW runs
-     - 19.79, 1.998, 0.2006 mW
-     - 19.86, 2.006, 0.2029 mW
-     - 19.71, 1.988, 0.1980 mW
-     - 19.65, 1.976, 0.1946 mW
-     - within 2 %
-   * - Gain, speaker over input at 10 kHz
-     - -0.44 dB
-     - -0.42 dB
-     - -0.47 dB
-     - -0.50 dB
-     -
-   * - Least dead time at the power gates, 20 mW
-     - 5.34 ns
-     - 5.00 ns
-     - 5.84 ns
-     - 7.24 ns
-     - at least 4 ns
+   * - Speaker power at 0.2 mW, one segment
+     - 0.2000 mW
+     - 0.2025 mW
+     - 0.1998 mW
+     - 0.1976 mW
+     - 0.196 to 0.204 mW
    * - Switch-node offset for 100 mV input offset
-     - 99.11 mV
-     - 99.04 mV
-     - 98.77 mV
-     - 98.77 mV
+     - 99.20 mV
+     - 99.58 mV
+     - 99.79 mV
+     - 99.53 mV
      - 95 to 105 mV
    * - Supply current, no input
-     - 0.147 mA
-     - 0.179 mA
-     - 0.133 mA
-     - 0.162 mA
+     - 0.131 mA
+     - 0.188 mA
+     - 0.095 mA
+     - 0.125 mA
      - at most 0.5 mA at tt
 
-The 0.2 mW input, set at tt, leaves ss_hot 0.7 % under the 2 % window. The switch node runs at the
-carrier's 1000 kHz at every corner, with no skipped or extra pulse. Over 8 mismatch samples at tt the
-switch-node offset lies between 96.0 and 104.4 mV (sigma 2.5 mV).
+The rail bounce is over its limit at tt, ff_hot and ss_cold, and stands as unmet in ``signoff/pending``.
+The supply current comes from ``signoff sim signoff/draseg.toml quiescent`` at each corner on the tree of
+afaabcd (extracted core, gear integration), whose figures the clean run matches at tt. Each window holds
+its segment count: three at 20 mW, two at 2 mW, one and three in the two halves of the 0.2 mW bench, and
+one with no input. In the same clean run the gain from the input to the speaker at 10 kHz under the
+controller lies within the -1 to +1 dB of the rows ``function`` and ``function_tt``, and the switch
+node's pulses over each 200 us window at 2 and 20 mW number the carrier's (rows ``loop_stability`` and
+``switching_20mw``, 996 to 1004 kHz, where one pulse more or fewer reads 1005 or 995 kHz), at every
+corner. That run's figures for these four rows were not recorded, so only their verdicts are given.
 
 Block results
 -------------
+
+Each figure below names its run. The clean run of 0d1ec55 came before the release cell, the present
+decoupling with two pins each on pvdd and pvss, and the lone-pfet switches of the reference ladder. The
+clean run of afaabcd met every row below at every corner that the row is held at, and ended SIGNOFF PASS
+for the three drawn blocks; its figures for these rows were not recorded.
 
 .. list-table::
    :header-rows: 1
@@ -181,19 +211,19 @@ Block results
    * - Comparator 10 to 90 % edge
      - 0.85 ns (ff_hot)
      - at most 5 ns
-     - extracted layout, ``signoff/pwm_comparator.toml`` in the same run
+     - extracted layout, ``signoff/pwm_comparator.toml`` in the clean run of 0d1ec55
    * - Dead time of the non-overlap generator at the power gates
      - 4.19 ns (ff_hot at -40 C) to 7.68 ns (ss_hot)
      - 4 to 8 ns
-     - extracted layout, ``signoff/nonoverlap.toml`` in the same run
+     - extracted layout, ``signoff/nonoverlap.toml`` in the clean run of 0d1ec55
    * - Dead time over the three segments, 8 mismatch samples at tt
      - 5.44 to 5.72 ns
      - 4 to 8 ns
-     - schematic core, ``dead_time_spread`` in the same run
+     - schematic core, ``dead_time_spread`` in the clean run of 0d1ec55
    * - Segment driver gate edge
      - 0.65 ns (ss_hot)
      - at most 1 ns
-     - extracted layout, ``signoff/seg_driver.toml`` in the same run
+     - extracted layout, ``signoff/seg_driver.toml`` in the clean run of 0d1ec55
    * - Bias start-up from the start of a 100 us ramp
      - 48.5 us (ss_cold)
      - at most 150 us
@@ -206,7 +236,11 @@ Block results
      - -2.96 to +6.54 mV, mean +1.94 mV, sigma 3.28 mV, so the trim needs -2.95 to +1.98 steps at three
        sigma
      - trim range -4 to +3 steps
-     - schematic, ``thr_path`` in the same run
+     - schematic, ``thr_path`` in the clean run of 0d1ec55
+   * - Switch-node offset for 100 mV input offset, 8 mismatch samples at tt
+     - 96.0 to 104.4 mV, sigma 2.5 mV
+     - three sigma within 90 to 110 mV
+     - extracted core, ``loop_polarity`` in the clean run of 0d1ec55
 
 Controller
 ----------
@@ -226,5 +260,7 @@ Limits of what was simulated
 * Every block outside the drawn core, the power switches included, is simulated from its schematic with
   estimated wire loads.
 * The efficiency against output power between the three transistor points, the threshold error after
-  trim, THD+N, the shortfall for a pulse tone and the long step-down record come from the loss and noise
-  model, which is not built yet, and are not given here.
+  trim, THD+N and the shortfall for a pulse tone come from the loss and noise model and are not given
+  here yet.
+* The long step-down record from 20 mW to 0.2 mW is a 16 ms whole-circuit transient that has not been
+  run to its end, and is not given here.

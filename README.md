@@ -41,13 +41,16 @@ avdd, each of two stacked MIM layers over a thick-oxide MOS capacitor damped by 
 
 ![Drawn core: non-overlap generator, PWM comparator and segment driver](doc/core_layout.png)
 
-The drawn blocks, each from `signoff run signoff/NAME.toml` (extracted layout, the four locked corners):
+The drawn blocks, each from `signoff run signoff/NAME.toml` (extracted layout, the four locked corners).
+The figures are from the clean run of commit 0d1ec55, before the block benches had the present
+decoupling and two pins each on pvdd and pvss; the verdicts are from the clean run of commit afaabcd,
+whose figures for these rows were not recorded:
 
 | Block | Size | Row | Worst (corner) | Verdict |
 |---|---|---|---|---|
 | pwm_comparator | 48.7 x 16.6 um | comparator edge, at most 5 ns | 0.85 ns (ff_hot) | SIGNOFF PASS, with its planted layout fault caught by LVS |
 | nonoverlap | 53.6 x 39.0 um | dead time at the power gates, 4 to 8 ns | 4.19 ns (ff_hot at -40 C), 7.68 ns (ss_hot) | SIGNOFF PASS |
-| seg_driver | 42.5 x 31.2 um | gate edge, at most 1 ns | 0.64 ns (ss_hot) | SIGNOFF PASS |
+| seg_driver | 42.5 x 31.2 um | gate edge, at most 1 ns | 0.65 ns (ss_hot) | SIGNOFF PASS |
 
 Whole-circuit figures from the clean run of the whole configuration on commit afaabcd (`.ci/run` with
 an empty HOME, extracted core with merged fingers, options as under "Solver options", inputs 1.188,
@@ -278,8 +281,12 @@ trim has a sigma of 3.28 mV over 8 samples at tt, which needs trim codes from -2
 three sigma against the range of -4 to +3 (`thr_path`, schematic). The dead time across three segments
 over 8 mismatch samples at tt lies between 5.44 and 5.72 ns (`dead_time_spread`, schematic core). For a 100 mV input the switch
 node settles 96.0 to 104.4 mV below mid-rail over 8 mismatch samples at tt, a sigma of 2.5 mV (`loop_polarity`).
-Both are from the clean run above. The model is not built yet. Everything not met or
-not built is listed in `signoff/pending`.
+These three are from the clean run of commit 0d1ec55, before the release cell, the present decoupling
+and the lone-pfet ladder switches; the clean run of commit afaabcd met their rows (`threshold_trim_mismatch`,
+the `dead_time_spread` rows and `loop_offset_mismatch`) and did not record their figures. The model's rows
+(`tracking_loss`, `tracking_loss_mismatch`, `model_agreement` and `thd_n_1khz_10mw`) are held in sign-off,
+and their figures are not yet written into the datasheet. Everything not met or not built is listed in
+`signoff/pending`.
 
 ### Controller
 
