@@ -98,10 +98,12 @@ The four simulated corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, high R a
 Whole-circuit results
 ---------------------
 
-From the clean run of the whole configuration on commit afaabcd (``.ci/run`` with an empty HOME,
-extracted core, inputs of 1.188, 0.3773 and 0.1208 V set from tt runs). Later commits change only text,
-so this is the design as it stands. Efficiency counts every supply and corrects the supply energy for the
-energy stored in the off-chip parts over the window of two 10 kHz periods.
+Every figure from here to the end of the controller's section comes from the clean run of the whole
+configuration on commit 93d64b7 (``.ci/run`` with an empty HOME), whose circuits, benches and logic are
+those of the design as it stands. The whole-circuit decks simulate the drawn core from its extracted
+layout, with the inputs of 1.188, 0.3773 and 0.1208 V set from tt runs. Efficiency counts every supply
+and corrects the supply energy for the energy stored in the off-chip parts over the window of two 10 kHz
+periods.
 
 .. list-table::
    :header-rows: 1
@@ -150,10 +152,22 @@ energy stored in the off-chip parts over the window of two 10 kHz periods.
      - 1.96 to 2.04 mW
    * - Dead time at the power gates at 2 mW, least and longest
      - 5.38, 5.76 ns
-     - 5.04, 5.42 ns
+     - 5.04, 5.41 ns
      - 5.83, 6.27 ns
      - 7.24, 7.78 ns
      - 4 to 8 ns
+   * - Gain, speaker over input at 10 kHz, controller
+     - -0.44 dB
+     - -0.42 dB
+     - -0.47 dB
+     - -0.49 dB
+     - -1 to +1 dB
+   * - Switch-node frequency at 2 and 20 mW
+     - 1000 kHz
+     - 1000 kHz
+     - 1000 kHz
+     - 1000 kHz
+     - 996 to 1004 kHz
    * - Stage loss at 0.2 mW, one over three segments
      - 53.17 %
      - 51.06 %
@@ -180,22 +194,13 @@ energy stored in the off-chip parts over the window of two 10 kHz periods.
      - at most 0.5 mA at tt
 
 The rail bounce is over its limit at tt, ff_hot and ss_cold, and stands as unmet in ``signoff/pending``.
-The supply current comes from ``signoff sim signoff/draseg.toml quiescent`` at each corner on the tree of
-afaabcd (extracted core, gear integration), whose figures the clean run matches at tt. Each window holds
-its segment count: three at 20 mW, two at 2 mW, one and three in the two halves of the 0.2 mW bench, and
-one with no input. In the same clean run the gain from the input to the speaker at 10 kHz under the
-controller lies within the -1 to +1 dB of the rows ``function`` and ``function_tt``, and the switch
-node's pulses over each 200 us window at 2 and 20 mW number the carrier's (rows ``loop_stability`` and
-``switching_20mw``, 996 to 1004 kHz, where one pulse more or fewer reads 1005 or 995 kHz), at every
-corner. That run's figures for these four rows were not recorded, so only their verdicts are given.
+The switch node makes 200 pulses in each 200 us window at 2 and 20 mW, as many as the carrier. Each
+window holds its segment count: three at 20 mW, two at 2 mW, one and three in the two halves of the
+0.2 mW bench, and one with no input. With no input, the speaker's largest excursion while avdd ramps and the stage starts is
+3.6 mV at tt and at most 12.4 mV (ss_hot), against 20 mV.
 
 Block results
 -------------
-
-Each figure below names its run. The clean run of 0d1ec55 came before the release cell, the present
-decoupling with two pins each on pvdd and pvss, and the lone-pfet switches of the reference ladder. The
-clean run of afaabcd met every row below at every corner that the row is held at, and ended SIGNOFF PASS
-for the three drawn blocks; its figures for these rows were not recorded.
 
 .. list-table::
    :header-rows: 1
@@ -203,44 +208,54 @@ for the three drawn blocks; its figures for these rows were not recorded.
    * - Figure
      - Worst (corner)
      - Limit
-     - Netlist, run
+     - Netlist, bench
    * - Integrator phase margin, loaded by the comparator
      - 66.5 deg (ff_hot)
      - at least 55 deg
-     - schematic, clean run of 0d1ec55
+     - schematic amplifier, extracted comparator, ``integrator_ac``
    * - Comparator 10 to 90 % edge
-     - 0.85 ns (ff_hot)
+     - 0.85 ns (ff_hot); 0.89 ns (ff_hot) with the merged fingers of the whole-circuit decks
      - at most 5 ns
-     - extracted layout, ``signoff/pwm_comparator.toml`` in the clean run of 0d1ec55
+     - extracted layout, ``signoff/pwm_comparator.toml``; ``comparator_edge`` in
+       ``signoff/draseg.toml``
    * - Dead time of the non-overlap generator at the power gates
-     - 4.19 ns (ff_hot at -40 C) to 7.68 ns (ss_hot)
+     - 4.18 ns (ff_hot at -40 C) to 7.67 ns (ss_hot)
      - 4 to 8 ns
-     - extracted layout, ``signoff/nonoverlap.toml`` in the clean run of 0d1ec55
-   * - Dead time over the three segments, 8 mismatch samples at tt
-     - 5.44 to 5.72 ns
+     - extracted layout, ``signoff/nonoverlap.toml``
+   * - Dead time over the three segments, 8 mismatch samples
+     - 5.445 to 5.730 ns at tt, 4.135 to 4.347 ns at ff_hot and -40 C, 7.312 to 7.729 ns at ss_hot
      - 4 to 8 ns
-     - schematic core, ``dead_time_spread`` in the clean run of 0d1ec55
+     - extracted core, ``dead_time_spread``
    * - Segment driver gate edge
-     - 0.65 ns (ss_hot)
+     - 0.64 ns (ss_hot)
      - at most 1 ns
-     - extracted layout, ``signoff/seg_driver.toml`` in the clean run of 0d1ec55
+     - extracted layout, ``signoff/seg_driver.toml``
    * - Bias start-up from the start of a 100 us ramp
-     - 48.5 us (ss_cold)
+     - 48.4 us (ss_cold)
      - at most 150 us
-     - schematic, clean run of 0d1ec55
+     - schematic, ``startup``
+   * - Release of the power stage after the bias starts
+     - 93.4 us (ff_hot)
+     - at least 10 us
+     - schematic, ``startup``
    * - Peak detector overshoot and droop in 100 us
-     - 1.32 % (ss_cold), 4.13 % (ff_hot)
+     - 1.26 % (ss_cold), 4.14 % (ff_hot)
      - droop at most 5 %
-     - schematic, clean run of 0d1ec55
+     - schematic, ``peak_step``
    * - Threshold offset before trim, 8 mismatch samples at tt
-     - -2.96 to +6.54 mV, mean +1.94 mV, sigma 3.28 mV, so the trim needs -2.95 to +1.98 steps at three
+     - -4.69 to +4.54 mV, mean +1.57 mV, sigma 3.03 mV, so the trim needs -2.66 to +1.88 steps at three
        sigma
      - trim range -4 to +3 steps
-     - schematic, ``thr_path`` in the clean run of 0d1ec55
+     - schematic, ``thr_path``
    * - Switch-node offset for 100 mV input offset, 8 mismatch samples at tt
-     - 96.0 to 104.4 mV, sigma 2.5 mV
+     - 97.7 to 102.9 mV, sigma 1.6 mV, three sigma 94.9 to 104.6 mV
      - three sigma within 90 to 110 mV
-     - extracted core, ``loop_polarity`` in the clean run of 0d1ec55
+     - extracted core, ``loop_polarity``
+
+The comparator's two edges come from the same deck on two netlists: ``signoff/pwm_comparator.toml``
+simulates Magic's extraction of the comparator, each finger a device, driving the non-overlap
+generator's schematic; the whole-circuit configuration simulates both blocks from their extractions with
+the parallel fingers merged (``layout/merge_fingers.py``).
 
 Controller
 ----------
@@ -249,8 +264,8 @@ The controller holds one segment after reset and with no input, steps up after t
 the up threshold of the present count, and steps down after 256 down-samples (about 4 ms) with no high on
 its down threshold. The forced modes bypass the count. Its testbench and reset test show no failure over 4
 seeds, and the routed block has 798.7 ns of setup slack, 0.207 ns of hold slack and no route violation at
-its slow and fast libraries with a 5 % derate, and draws 1.64 uW at 1 MHz (``signoff sim`` of ``logic``
-and ``flow``).
+its slow and fast libraries with a 5 % derate, and draws 1.64 uW at 1 MHz (benches ``logic`` and
+``flow``).
 
 Limits of what was simulated
 ----------------------------

@@ -41,18 +41,16 @@ avdd, each of two stacked MIM layers over a thick-oxide MOS capacitor damped by 
 
 ![Drawn core: non-overlap generator, PWM comparator and segment driver](doc/core_layout.png)
 
-The drawn blocks, each from `signoff run signoff/NAME.toml` (extracted layout, the four locked corners).
-The figures are from the clean run of commit 0d1ec55, before the block benches had the present
-decoupling and two pins each on pvdd and pvss; the verdicts are from the clean run of commit afaabcd,
-whose figures for these rows were not recorded:
+The drawn blocks, each from `signoff run signoff/NAME.toml` in the clean run of commit 93d64b7
+(extracted layout, the four locked corners):
 
 | Block | Size | Row | Worst (corner) | Verdict |
 |---|---|---|---|---|
 | pwm_comparator | 48.7 x 16.6 um | comparator edge, at most 5 ns | 0.85 ns (ff_hot) | SIGNOFF PASS, with its planted layout fault caught by LVS |
-| nonoverlap | 53.6 x 39.0 um | dead time at the power gates, 4 to 8 ns | 4.19 ns (ff_hot at -40 C), 7.68 ns (ss_hot) | SIGNOFF PASS |
-| seg_driver | 42.5 x 31.2 um | gate edge, at most 1 ns | 0.65 ns (ss_hot) | SIGNOFF PASS |
+| nonoverlap | 53.6 x 39.0 um | dead time at the power gates, 4 to 8 ns | 4.18 ns (ff_hot at -40 C), 7.67 ns (ss_hot) | SIGNOFF PASS |
+| seg_driver | 42.5 x 31.2 um | gate edge, at most 1 ns | 0.64 ns (ss_hot) | SIGNOFF PASS |
 
-Whole-circuit figures from the clean run of the whole configuration on commit afaabcd (`.ci/run` with
+Whole-circuit figures from the clean run of the whole configuration on commit 93d64b7 (`.ci/run` with
 an empty HOME, extracted core with merged fingers, options as under "Solver options", inputs 1.188,
 0.3773 and 0.1208 V set from tt runs).
 
@@ -64,7 +62,7 @@ an empty HOME, extracted core with merged fingers, options as under "Solver opti
 | eff_20mw rail bounce, pvdd-pvss at the chip | 118.6 mV | 138.8 mV | 101.7 mV | 99.8 mV | at most 100 mV, open |
 | eff_2mw efficiency, controller | 72.48 % | 67.43 % | 76.69 % | 72.60 % | at least 55 % |
 | eff_2mw speaker power | 2.000 mW | 2.008 mW | 1.989 mW | 1.980 mW | 1.96 to 2.04 mW |
-| eff_2mw dead time at the power gates, least and longest | 5.38, 5.76 ns | 5.04, 5.42 ns | 5.83, 6.27 ns | 7.24, 7.78 ns | 4 to 8 ns |
+| eff_2mw dead time at the power gates, least and longest | 5.38, 5.76 ns | 5.04, 5.41 ns | 5.83, 6.27 ns | 7.24, 7.78 ns | 4 to 8 ns |
 | eff_2mw model agreement | 0.25 point | 0.37 point | 0.16 point | 0.14 point | at most 3 points |
 | loss_0p2mw stage loss, one over three segments | 53.17 % | 51.06 % | 56.31 % | 58.83 % | at most 75 % |
 | loss_0p2mw speaker power, one segment | 0.2000 mW | 0.2025 mW | 0.1998 mW | 0.1976 mW | 0.196 to 0.204 mW |
@@ -89,7 +87,7 @@ alike (0.2061 and 0.1999 mW, one-segment halves of `signoff sim loss_0p2mw` on c
 capacitor is back at 10 pF. With the quiet start the same input gave 0.2024 to 0.2079 mW, a span of
 2.7 % with tt 0.5 % over the window (clean run of commit 9c180de). The input is now set again from the
 tt run, as the other decks' inputs are: 0.1208 V gave 0.1999 mW at tt (`signoff sim` on commit 7d49071),
-and the clean run of commit afaabcd reads 0.1976 to 0.2025 mW, inside the window at every corner.
+and the clean run of commit 93d64b7 reads 0.1976 to 0.2025 mW, inside the window at every corner.
 
 ### Start-up
 
@@ -239,7 +237,8 @@ the window dissipation 0.00656 against 0.00654 % and the supply current 0.1302 a
 
 At trtol 7 with the 50 ns limit, `loop_polarity` at tt read 106.2 mV and `quiescent` at tt 0.164 mA, against
 99.3 mV and 0.147 mA at trtol 1. With the 2 ns limit they read 98.7 mV and 0.147 mA (`signoff sim`, extracted
-core), so every whole-circuit deck carries that limit.
+core, runs recorded in commit d35a3d4 on the design before the release cell), so every whole-circuit deck
+carries that limit.
 
 ### CI time
 
@@ -253,7 +252,9 @@ minutes each) and the loss bench as soon as the first of them ends. Its one-segm
 minutes and its three-segment halves 30 to 33, so the last ended 88 minutes in. The start-up deck took 15
 to 18 minutes a corner. The clean run of commit fbd7e02, which removed that pending row, took 95.5
 minutes and 651 CPU-minutes (38952 s user and 128 s system) and ended SIGNOFF OPEN, with the rail
-bounce its one open row, and SIGNOFF PASS for the three drawn blocks.
+bounce its one open row, and SIGNOFF PASS for the three drawn blocks. The clean run of commit 93d64b7, on the same
+circuits, took 92.8 minutes and 600 CPU-minutes (35893 s user and 123 s system) and ended the same way,
+its spec check taking 83 minutes and its faults 7.
 
 The clean run of commit 9c180de took 122.5 minutes and 785 CPU-minutes, over CI's 120, with the start-up
 deck past its time-out at two corners. These changes brought it down: the loss bench's one-segment half
@@ -276,17 +277,14 @@ points; the 20 mW deck at tt takes 23.6 k points and 90 k iterations for its fir
 ### Other results
 
 `doc/crossings.rst` holds the short benches at five crossings of supply, temperature and passives
-(`make crossings`, extracted core, SIGNOFF PASS with 17 of 17 rows). The threshold path's offset before
-trim has a sigma of 3.28 mV over 8 samples at tt, which needs trim codes from -2.95 to +1.98 steps at
-three sigma against the range of -4 to +3 (`thr_path`, schematic). The dead time across three segments
-over 8 mismatch samples at tt lies between 5.44 and 5.72 ns (`dead_time_spread`, schematic core). For a 100 mV input the switch
-node settles 96.0 to 104.4 mV below mid-rail over 8 mismatch samples at tt, a sigma of 2.5 mV (`loop_polarity`).
-These three are from the clean run of commit 0d1ec55, before the release cell, the present decoupling
-and the lone-pfet ladder switches; the clean run of commit afaabcd met their rows (`threshold_trim_mismatch`,
-the `dead_time_spread` rows and `loop_offset_mismatch`) and did not record their figures. The model's rows
-(`tracking_loss`, `tracking_loss_mismatch`, `model_agreement` and `thd_n_1khz_10mw`) are held in sign-off,
-and their figures are not yet written into the datasheet. Everything not met or not built is listed in
-`signoff/pending`.
+(`make crossings`, extracted core, SIGNOFF PASS with 17 of 17 rows). Over 8 mismatch samples at tt in
+the clean run of commit 93d64b7: the threshold path's offset before trim has a sigma of 3.03 mV, which
+needs trim codes from -2.66 to +1.88 steps at three sigma against the range of -4 to +3 (`thr_path`,
+schematic); the dead time across three segments lies between 5.445 and 5.730 ns (`dead_time_spread`,
+extracted core); and for a 100 mV input the switch node settles 97.7 to 102.9 mV below mid-rail, a sigma
+of 1.6 mV (`loop_polarity`, extracted core). The model's rows (`tracking_loss`, `tracking_loss_mismatch`,
+`model_agreement` and `thd_n_1khz_10mw`) are held in sign-off, and their figures are not yet written into
+the datasheet. Everything not met or not built is listed in `signoff/pending`.
 
 ### Controller
 
