@@ -254,7 +254,10 @@ to 18 minutes a corner. The clean run of commit fbd7e02, which removed that pend
 minutes and 651 CPU-minutes (38952 s user and 128 s system) and ended SIGNOFF OPEN, with the rail
 bounce its one open row, and SIGNOFF PASS for the three drawn blocks. The clean run of commit 93d64b7, on the same
 circuits, took 92.8 minutes and 600 CPU-minutes (35893 s user and 123 s system) and ended the same way,
-its spec check taking 83 minutes and its faults 7.
+its spec check taking 83 minutes and its faults 7. The clean run of commit 36a9078, which changes
+only text, gave the same figures to the last digit in 118.4 minutes and 776 CPU-minutes (46425 s user and
+158 s system), its spec check taking 110 minutes: the same work on the same 8-core machine took 29 % more
+CPU time.
 
 The clean run of commit 9c180de took 122.5 minutes and 785 CPU-minutes, over CI's 120, with the start-up
 deck past its time-out at two corners. These changes brought it down: the loss bench's one-segment half
