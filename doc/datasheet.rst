@@ -196,8 +196,8 @@ periods.
 The rail bounce is over its limit at tt, ff_hot and ss_cold, and stands as unmet in ``signoff/pending``.
 The switch node makes 200 pulses in each 200 us window at 2 and 20 mW, as many as the carrier. Each
 window holds its segment count: three at 20 mW, two at 2 mW, one and three in the two halves of the
-0.2 mW bench, and one with no input. With no input, the speaker's largest excursion while avdd ramps and the stage starts is
-3.6 mV at tt and at most 12.4 mV (ss_hot), against 20 mV.
+0.2 mW bench, and one with no input. With no input, the speaker's largest excursion while avdd ramps
+and the stage starts is 3.6 mV at tt and at most 12.4 mV (ss_hot), against 20 mV.
 
 Block results
 -------------
@@ -214,7 +214,7 @@ Block results
      - at least 55 deg
      - schematic amplifier, extracted comparator, ``integrator_ac``
    * - Comparator 10 to 90 % edge
-     - 0.85 ns (ff_hot); 0.89 ns (ff_hot) with the merged fingers of the whole-circuit decks
+     - 0.85 ns (ff_hot); 0.89 ns (ff_hot) on the netlists of the whole-circuit decks
      - at most 5 ns
      - extracted layout, ``signoff/pwm_comparator.toml``; ``comparator_edge`` in
        ``signoff/draseg.toml``
