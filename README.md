@@ -257,7 +257,8 @@ circuits, took 92.8 minutes and 600 CPU-minutes (35893 s user and 123 s system) 
 its spec check taking 83 minutes and its faults 7. The clean run of commit 36a9078, which changes
 only text, gave the same figures to the last digit in 118.4 minutes and 776 CPU-minutes (46425 s user and
 158 s system), its spec check taking 110 minutes: the same work on the same 8-core machine took 29 % more
-CPU time.
+CPU time. CI's own run of commit e9b8f86, the next after it, which also changes only text, did not
+finish inside its 120 minutes.
 
 The clean run of commit 9c180de took 122.5 minutes and 785 CPU-minutes, over CI's 120, with the start-up
 deck past its time-out at two corners. These changes brought it down: the loss bench's one-segment half
@@ -276,6 +277,19 @@ this step, the 200 that 2 cores allow in 120 minutes, and the 30 minutes aimed a
 in `signoff/pending`). A Newton iteration of the whole circuit costs about 1 ms, 0.6 ms of it in device
 evaluation, nearly in proportion to the transistors, and the 2 ns step limit sets about 40 % of the
 points; the 20 mW deck at tt takes 23.6 k points and 90 k iterations for its first 20 us.
+
+Most of the remaining points go to the ring of the package pins against the on-chip capacitance. The
+deck of `eff_20mw` at tt from the clean run of commit 36a9078 (extracted core), cut to 30 us, takes 48.7 k
+time points, 13.2 k of them rejected on truncation error, and 135 k iterations. With the inductance of
+every pin at 1 pH it takes 21.4 k points, with only the pvdd and pvss pins at 1 pH 34.0 k, and with only
+the avdd, avss and vcore pins at 1 pH 35.8 k. A larger Newton limit (itl4 40) gives the same points,
+gear integration 55.7 k points, and bypass off 226 k iterations. Moving each bank's MIM plates behind the
+damping resistor and its MOS capacitor across the rail cut the points to 40.4 k at 4 ohm a bank, with
+the pvdd excursion over 20 to 30 us at 90.1 against 89.2 mV, and to 37.2 k at 8 ohm, with 99.7 mV. It was
+not kept, because the MOS capacitor's channel resistance, which the kit's model leaves out, would then
+sit in the path of the first dip, so that the simulated bounce would read low. A damped 3.4 pF
+capacitor on vcore (thin oxide, about 30 ohm) cut the ring there from 89 to 28 mV peak to peak but took
+59.7 k points.
 
 ### Other results
 
