@@ -258,7 +258,11 @@ its spec check taking 83 minutes and its faults 7. The clean run of commit 36a90
 only text, gave the same figures to the last digit in 118.4 minutes and 776 CPU-minutes (46425 s user and
 158 s system), its spec check taking 110 minutes: the same work on the same 8-core machine took 29 % more
 CPU time. CI's own run of commit e9b8f86, the next after it, which also changes only text, did not
-finish inside its 120 minutes.
+finish inside its 120 minutes. The clean run of commit 5feed4d, which adds only text, gave the same
+figures again in 137.2 minutes and 923 CPU-minutes (55176 s user and 184 s system), its spec check
+taking 128 minutes and its faults 6.5. Its first eight jobs, `eff_20mw` and `eff_2mw` at the four
+corners, took 41 to 51 minutes against 25 to 31 in the run of 36a9078, so the loss bench started 41 to
+47 minutes in, and its corners then took 73 to 85 minutes against 76 to 85.
 
 The clean run of commit 9c180de took 122.5 minutes and 785 CPU-minutes, over CI's 120, with the start-up
 deck past its time-out at two corners. These changes brought it down: the loss bench's one-segment half
