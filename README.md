@@ -282,7 +282,7 @@ in `signoff/pending`). A Newton iteration of the whole circuit costs about 1 ms,
 evaluation, nearly in proportion to the transistors, and the 2 ns step limit sets about 40 % of the
 points; the 20 mW deck at tt takes 23.6 k points and 90 k iterations for its first 20 us.
 
-Most of the remaining points go to the ring of the package pins against the on-chip capacitance. The
+More than half of the points go to the ring of the package pins against the on-chip capacitance. The
 deck of `eff_20mw` at tt from the clean run of commit 36a9078 (extracted core), cut to 30 us, takes 48.7 k
 time points, 13.2 k of them rejected on truncation error, and 135 k iterations. With the inductance of
 every pin at 1 pH it takes 21.4 k points, with only the pvdd and pvss pins at 1 pH 34.0 k, and with only
@@ -292,8 +292,8 @@ damping resistor and its MOS capacitor across the rail cut the points to 40.4 k 
 the pvdd excursion over 20 to 30 us at 90.1 against 89.2 mV, and to 37.2 k at 8 ohm, with 99.7 mV. It was
 not kept, because the MOS capacitor's channel resistance, which the kit's model leaves out, would then
 sit in the path of the first dip, so that the simulated bounce would read low. A damped 3.4 pF
-capacitor on vcore (thin oxide, about 30 ohm) cut the ring there from 89 to 28 mV peak to peak but took
-59.7 k points.
+capacitor on vcore (thin oxide, about 30 ohm) cut the ring there from 89 to 28 mV peak to peak (2 to 3 us
+of a 3 us run of the same deck) but took 59.7 k points.
 
 ### Other results
 
