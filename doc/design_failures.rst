@@ -290,3 +290,11 @@ CI over its two hours
    half now runs at trtol 3, which agrees with trtol 1 at every corner and shortens that chain by
    about a third, and the start-up deck, the 2 mW deck and every point of the whole circuit cost less
    (see ``ci_time`` in ``signoff/pending``).
+
+Thick-oxide marker short of the tap rings
+   The hvi marker was drawn over each cell's bounding box. Where an nfet row's p-tap ring is the
+   cell's outer edge, that box reaches only the ring's psdm, 0.125 um past the tap, against the
+   0.18 um of rule diff/tap.22; the kit's KLayout deck (``sky130A.lydrc`` with its front-end rules on)
+   found it on the bottom edge of the non-overlap generator and the bottom and left edges of the PWM
+   comparator, and Magic's deck did not. ``layout/core.py`` now draws the marker at least 0.18 um past
+   every diff and tap, and ``tests/test_layout.py`` holds it. The extracted netlists are unchanged.

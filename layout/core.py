@@ -26,6 +26,7 @@ TAP = 0.41
 TAP_GAP = 0.4
 TAP_GAP_NEAR = 0.7
 WELL_OVERLAP = 0.33
+HVI_ENCLOSURE = 0.18    # diff/tap.22: thick-oxide marker past any diff or tap
 STRIP_GAP = 0.6
 STUB = 0.23
 TRACK = 0.5
@@ -274,8 +275,17 @@ def route(canvas, strips, tracks):
 
 
 def finish(canvas):
-    """Thick-oxide marker over the whole cell."""
-    canvas.rect("hvi", *canvas.bounds())
+    """Thick-oxide marker over the whole cell, at least HVI_ENCLOSURE past
+    every diff and tap (a tap ring's outer edge carries only its implant's
+    0.125 um, which is short of the rule)."""
+    x0, y0, x1, y1 = canvas.bounds()
+    marked = {LAYER["diff"], LAYER["tap"]}
+    for polygon in canvas.cell.polygons:
+        if (polygon.layer, polygon.datatype) in marked:
+            (px0, py0), (px1, py1) = polygon.bounding_box()
+            x0, y0 = min(x0, px0 - HVI_ENCLOSURE), min(y0, py0 - HVI_ENCLOSURE)
+            x1, y1 = max(x1, px1 + HVI_ENCLOSURE), max(y1, py1 + HVI_ENCLOSURE)
+    canvas.rect("hvi", x0, y0, x1, y1)
 
 
 # cells

@@ -42,12 +42,14 @@ avdd, each of two stacked MIM layers over a thick-oxide MOS capacitor damped by 
 ![Drawn core: non-overlap generator, PWM comparator and segment driver](doc/core_layout.png)
 
 The drawn blocks, each from `signoff run signoff/NAME.toml` in the clean run of commit 93d64b7
-(extracted layout, the four locked corners):
+(extracted layout, the four locked corners). The sizes are the bounding boxes of the layouts that
+`make layout` draws now; their thick-oxide marker lies 0.18 um past every diff and tap (rule
+diff/tap.22), and Magic extracts the same netlists from them, byte for byte, as from that run's:
 
 | Block | Size | Row | Worst (corner) | Verdict |
 |---|---|---|---|---|
-| pwm_comparator | 48.7 x 16.6 um | comparator edge, at most 5 ns | 0.85 ns (ff_hot) | SIGNOFF PASS, with its planted layout fault caught by LVS |
-| nonoverlap | 53.6 x 39.0 um | dead time at the power gates, 4 to 8 ns | 4.18 ns (ff_hot at -40 C), 7.67 ns (ss_hot) | SIGNOFF PASS |
+| pwm_comparator | 48.8 x 16.7 um | comparator edge, at most 5 ns | 0.85 ns (ff_hot) | SIGNOFF PASS, with its planted layout fault caught by LVS |
+| nonoverlap | 53.6 x 39.1 um | dead time at the power gates, 4 to 8 ns | 4.18 ns (ff_hot at -40 C), 7.67 ns (ss_hot) | SIGNOFF PASS |
 | seg_driver | 42.5 x 31.2 um | gate edge, at most 1 ns | 0.64 ns (ss_hot) | SIGNOFF PASS |
 
 Whole-circuit figures from the clean run of the whole configuration on commit 93d64b7 (`.ci/run` with
@@ -143,9 +145,9 @@ cells over the flow's utilisation.
 | seg_driver | 3 | 1327 | 0.0040 | layout |
 | seg_ctrl | 1 | 2548 | 0.0025 | estimate, synthesis |
 | thr_comparator | 1 | 2542 | 0.0025 | estimate |
-| nonoverlap | 1 | 2089 | 0.0021 | layout |
+| nonoverlap | 1 | 2092 | 0.0021 | layout |
 | bias_gen | 1 | 963 | 0.0010 | estimate |
-| pwm_comparator | 1 | 808 | 0.0008 | layout |
+| pwm_comparator | 1 | 812 | 0.0008 | layout |
 | level_shifter | 8 | 76 | 0.0006 | estimate |
 | sky130_fd_sc_hd__buf_2 | 10 | 5 | 0.0001 | kit cell |
 | total | | | 0.1494 | budget 0.15 |
