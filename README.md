@@ -264,7 +264,14 @@ finish inside its 120 minutes. The clean run of commit 5feed4d, which adds only 
 figures again in 137.2 minutes and 923 CPU-minutes (55176 s user and 184 s system), its spec check
 taking 128 minutes and its faults 6.5. Its first eight jobs, `eff_20mw` and `eff_2mw` at the four
 corners, took 41 to 51 minutes against 25 to 31 in the run of 36a9078, so the loss bench started 41 to
-47 minutes in, and its corners then took 73 to 85 minutes against 76 to 85.
+47 minutes in, and its corners then took 73 to 85 minutes against 76 to 85. The clean run of commit
+e9e3b4b, which changes the drawn cells' thick-oxide marker and leaves their extracted netlists the same
+byte for byte, took 170.9 minutes and 897 CPU-minutes (53621 s user and 203 s system) on an 8-core
+machine and ended SIGNOFF FAIL: the loss bench passed its 120-minute time-out at every corner, so its
+six rows had no value. Its first eight jobs took 30 to 38 minutes, but its one-segment halves took 53 to
+62 minutes, against 28 to 31 in the run of afaabcd, and its three-segment halves had not ended 55 to 66 minutes after
+they started. Every row that gave a value gave the figures above, the spec check took 158 minutes and
+the faults 9.4 (4 of 4), and the three drawn blocks ended SIGNOFF PASS.
 
 The clean run of commit 9c180de took 122.5 minutes and 785 CPU-minutes, over CI's 120, with the start-up
 deck past its time-out at two corners. These changes brought it down: the loss bench's one-segment half
