@@ -268,12 +268,13 @@ corners, took 41 to 51 minutes against 25 to 31 in the run of 36a9078, so the lo
 e9e3b4b, which changes the drawn cells' thick-oxide marker and leaves their extracted netlists the same
 byte for byte, took 170.9 minutes and 897 CPU-minutes (53621 s user and 203 s system) on an 8-core
 machine and ended SIGNOFF FAIL: the loss bench passed its 120-minute time-out at every corner, so its
-six rows had no value. Its first eight jobs took 30 to 38 minutes, but its one-segment halves took 53 to
-62 minutes, against 28 to 31 in the run of afaabcd, and its three-segment halves had not ended 55 to 66 minutes after
-they started. Every row that gave a value gave the figures above, the spec check took 158 minutes and
-the faults 9.4 (4 of 4), and the three drawn blocks ended SIGNOFF PASS. On the same machine with
-nothing beside it, the one-segment half of `signoff sim signoff/draseg.toml loss_0p2mw --corner tt`
-alone took 46.7 minutes, against 28 to 31 with eight runs sharing the machine in the run of afaabcd.
+six rows had no value. Its first eight jobs took 30 to 38 minutes, but its one-segment halves took 53
+to 62 minutes, against 28 to 31 in the run of afaabcd, and its three-segment halves had not ended 55 to
+66 minutes after they started. Every row that gave a value gave the figures above, the spec check took
+158 minutes and the faults 9.4 (4 of 4), and the three drawn blocks ended SIGNOFF PASS. On the same
+machine with nothing beside it, `signoff sim signoff/draseg.toml loss_0p2mw --corner tt` took 97.8
+minutes, 46.7 for its one-segment half (against 28 to 31 with eight runs sharing the machine in the run
+of afaabcd) and 51.0 for its three-segment half, and gave the figures above.
 
 The clean run of commit 9c180de took 122.5 minutes and 785 CPU-minutes, over CI's 120, with the start-up
 deck past its time-out at two corners. These changes brought it down: the loss bench's one-segment half
