@@ -274,7 +274,15 @@ to 62 minutes, against 28 to 31 in the run of afaabcd, and its three-segment hal
 158 minutes and the faults 9.4 (4 of 4), and the three drawn blocks ended SIGNOFF PASS. On the same
 machine with nothing beside it, `signoff sim signoff/draseg.toml loss_0p2mw --corner tt` took 97.8
 minutes, 46.7 for its one-segment half (against 28 to 31 with eight runs sharing the machine in the run
-of afaabcd) and 51.0 for its three-segment half, and gave the figures above.
+of afaabcd) and 51.0 for its three-segment half, and gave the figures above. The loss bench's time-out is
+now 180 minutes. The clean run of commit f99870e, which makes that change alone, took 169.7 minutes and
+1092 CPU-minutes (65327 s user and 216 s system) on an 8-core machine and ended SIGNOFF OPEN, with the
+rail bounce its one open row, and SIGNOFF PASS for the three drawn blocks. Its spec check took 159
+minutes (65 of 66 rows) and its faults 8.3 (4 of 4), and every figure of the table above is the same. Its
+first eight jobs took 36 to 49 minutes, and the loss bench's corners 101 to 119 minutes (one-segment
+halves 47 to 55, three-segment halves 54 to 64). On that machine the first 20 us of `eff_20mw` at tt
+alone (clean run's deck cut to 20 us, `rusage all`) took 166 s for 23.5 k points and 88 k iterations, 1.9
+ms an iteration against the about 1 ms given below.
 
 The clean run of commit 9c180de took 122.5 minutes and 785 CPU-minutes, over CI's 120, with the start-up
 deck past its time-out at two corners. These changes brought it down: the loss bench's one-segment half
