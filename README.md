@@ -281,8 +281,9 @@ rail bounce its one open row, and SIGNOFF PASS for the three drawn blocks. Its s
 minutes (65 of 66 rows) and its faults 8.3 (4 of 4), and every figure of the table above is the same. Its
 first eight jobs took 36 to 49 minutes, and the loss bench's corners 101 to 119 minutes (one-segment
 halves 47 to 55, three-segment halves 54 to 64). On that machine the first 20 us of `eff_20mw` at tt
-alone (clean run's deck cut to 20 us, `rusage all`) took 166 s for 23.5 k points and 88 k iterations, 1.9
-ms an iteration against the about 1 ms given below.
+alone (the deck of the clean run of e9e3b4b, the same as that of f99870e, cut to 20 us, `rusage all`,
+extracted core) took 166 s for 23.5 k points and 88 k iterations, 1.9 ms an iteration against the about 1
+ms given below.
 
 The clean run of commit 9c180de took 122.5 minutes and 785 CPU-minutes, over CI's 120, with the start-up
 deck past its time-out at two corners. These changes brought it down: the loss bench's one-segment half
