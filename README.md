@@ -283,13 +283,13 @@ first eight jobs took 36 to 49 minutes, and the loss bench's corners 101 to 119 
 halves 47 to 55, three-segment halves 54 to 64). On that machine the first 20 us of `eff_20mw` at tt
 alone (the deck of the clean run of e9e3b4b, the same as that of f99870e, cut to 20 us, `rusage all`,
 extracted core) took 166 s for 23.5 k points and 88 k iterations, 1.9 ms an iteration against the about 1
-ms given below. Run again alone on a later day, the same deck took 146 s, of which 93 s went to loading the
+ms given below. Run again alone five hours later, the same deck took 146 s, of which 93 s went to loading the
 matrix (the device models), 21 s to factoring it and 5 s to solving it. The clean run of commit a6f122b,
 which changes only text, took 169.9 minutes and 1116 CPU-minutes (66738 s user and 219 s system) on an
 8-core machine and ended SIGNOFF OPEN with the same figures: spec check 160 minutes (65 of 66 rows),
 faults 7.1 (4 of 4), first eight jobs 38 to 47 minutes, loss corners 110 to 121 (one-segment halves 51 to
-58, three-segment halves 58 to 64). Its jobs add up to about 1090 CPU-minutes, so on 8 cores of that
-speed the spec check takes at least 136 minutes in any order.
+58, three-segment halves 58 to 64). Its jobs, one core each, add up to about 1090 minutes by the times of
+their folders' files, so on 8 cores of that speed the spec check takes at least 136 minutes in any order.
 
 The clean run of commit 9c180de took 122.5 minutes and 785 CPU-minutes, over CI's 120, with the start-up
 deck past its time-out at two corners. These changes brought it down: the loss bench's one-segment half
